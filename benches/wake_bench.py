@@ -1,0 +1,71 @@
+# ============================================================================
+# wake_bench.py                power-down release to correct bits
+# ============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from trim import eye, harness, procedure, spice  # noqa: E402
+
+AMPLITUDE = 0.2e-6
+SETTLED_BITS = 40
+
+
+def first_good_bit(received, sent):
+    """Index of the first bit after which every bit is right, or None."""
+    wrong = np.nonzero(received != sent)[0]
+    first = 0 if wrong.size == 0 else int(wrong[-1]) + 1
+    return first if received.size - first >= SETTLED_BITS else None
+
+
+def wake_run(name, vdd, trim, stop, **fixture):
+    """Light runs from t = 0, through power-down; returns the time of the first good bit."""
+    bits = np.tile(eye.prbs7(127), 3)[: int(stop / harness.BIT_TIME)]
+    light = harness.light_pwl(bits, np.full(bits.size, AMPLITUDE), 0.0)
+    sent = procedure.Pattern([("all", bits, AMPLITUDE)], data_start=0.0)
+    times, latch, dout = sent.simulate(name, vdd, trim.eq_code, trim.slice_code, trim.sample_delay,
+                                       light=light, **fixture)
+    decisions = harness.sample_times(0.0, bits.size, trim.sample_delay)
+    reads = decisions + harness.BIT_TIME / 2
+    keep = reads < times[-1]
+    received = eye.logic_levels(np.interp(reads[keep], times, dout), vdd)
+    first = first_good_bit(received, bits[keep])
+    if first is None:
+        return None, None
+    # margin of the latch input over the correct run, an analog figure beside the time
+    settled = slice(first, int(keep.sum()))
+    margin = eye.eye_margin(np.interp(decisions[keep][settled], times, latch), bits[keep][settled])
+    return float(reads[first]), margin
+
+
+def main():
+    vdd = spice.supply()
+    trim = procedure.production_trim(vdd)
+    print(f"trim: eq code {trim.eq_code}, slice code {trim.slice_code}")
+    release = harness.PD_RELEASE
+    good, margin = wake_run("wake", vdd, trim, release + 3.4e-6)
+    if good is None:
+        raise procedure.TrimError("bits never settled after power-down release")
+    print(f"first bit of the correct run read at {good * 1e6:.3f} us")
+
+    # supply ramp with pd held low, at the typical corner only
+    if os.environ.get("SIGNOFF_CORNER") == "tt":
+        ramp = 2e-6
+        wave = f"pwl(0 0 {ramp:g} {vdd:g})"
+        settled, _ = wake_run("wake_ramp", vdd, trim, ramp + 3.4e-6, supply_wave=wave, pd_wave="dc 0")
+        figure = -1.0 if settled is None else (settled - ramp) * 1e6
+        print(f"ramp_wake_us = {figure:.3f}")
+    print(f"margin_mv = {margin * 1e3:.3f}")
+    print(f"wake_us = {(good - release) * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, procedure.TrimError, ValueError) as error:
+        print(f"wake: {error}", file=sys.stderr)
+        sys.exit(1)

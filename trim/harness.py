@@ -1,0 +1,91 @@
+# ============================================================================
+# harness.py                   test fixture around the TELOQ macro
+# ============================================================================
+"""The tester around the macro: supply, photodiode, clock, pins and loads.
+
+Every bench and the production trim use this one fixture, so the macro's
+netlist, and with it the mismatch draw of a sample, is the same in each run.
+"""
+
+import numpy as np
+
+BIT_TIME = 20e-9
+EDGE = 150e-12
+LIGHT_EDGE = 1e-9
+PD_RELEASE = 100e-9
+# pd held low, for operating points, AC and noise
+AWAKE = "dc 0"
+
+
+def code_sources(prefix, code, bits, vdd):
+    if not 0 <= code < 2**bits:
+        raise ValueError(f"{prefix} code {code} out of range")
+    lines = []
+    for bit in range(bits - 1, -1, -1):
+        level = vdd if (code >> bit) & 1 else 0.0
+        lines.append(f"v{prefix}{bit} {prefix}{bit}_pin 0 dc {level:g}")
+        lines.append(f"r{prefix}{bit} {prefix}{bit}_pin {prefix}{bit} 1k")
+    return lines
+
+
+def light_pwl(bits, amplitudes, start):
+    """Photocurrent corners for a bit pattern, one amplitude per bit, 1 ns edges."""
+    points = [(0.0, 0.0), (start, 0.0)]
+    level = 0.0
+    for index, (bit, amplitude) in enumerate(zip(bits, amplitudes)):
+        target = amplitude if bit else 0.0
+        edge_time = start + index * BIT_TIME
+        if target != level:
+            points.append((edge_time, level))
+            points.append((edge_time + LIGHT_EDGE, target))
+            level = target
+    points.append((start + len(bits) * BIT_TIME + LIGHT_EDGE, level))
+    text = " ".join(f"{t:.6g} {i:.6g}" for t, i in points)
+    return "iph pd_in 0 dc 0 ac 1 pwl(" + text + ")"
+
+
+def circuit(vdd, eq_code, slice_code, light="iph pd_in 0 dc 0 ac 1", sample_delay=10e-9,
+            pd_wave=None, supply_wave=None):
+    """Fixture netlist; the clock's rising edges fall on t = k * 20 ns + sample_delay."""
+    delay = sample_delay % BIT_TIME
+    high = BIT_TIME / 2 - EDGE
+    supply = supply_wave or f"dc {vdd:g}"
+    pd_source = pd_wave or f"pwl(0 {vdd:g} {PD_RELEASE:g} {vdd:g} {PD_RELEASE + 200e-12:g} 0)"
+    lines = [
+        "* supply and macro",
+        f"vsupply vdd 0 {supply}",
+        "xrx vdd 0 pd_in clk pd eq4 eq3 eq2 eq1 eq0",
+        "+ slice7 slice6 slice5 slice4 slice3 slice2 slice1 slice0 dout ready teloq_rx",
+        "",
+        "* photodiode, 1 pF and 1 nA dark current with its shot noise",
+        "dpd 0 pd_in photodiode",
+        ".model photodiode d is=1n cjo=1p m=0 eg=0 xti=0",
+        light,
+        "",
+        "* clock and power-down through their source impedance",
+        f"vclk clk_pin 0 pulse(0 {vdd:g} {delay:.6g} {EDGE:g} {EDGE:g} {high:.6g} {BIT_TIME:g})",
+        "rclk clk_pin clk 100",
+        f"vpd pd_pin 0 {pd_source}",
+        "rpd pd_pin pd 1k",
+        "",
+        "* static codes",
+        *code_sources("eq", eq_code, 5, vdd),
+        *code_sources("slice", slice_code, 8, vdd),
+        "",
+        "* output loads",
+        "cdout dout 0 20f",
+        "cready ready 0 20f",
+    ]
+    if pd_wave == AWAKE:
+        # 1 pS from every node to ground and 10 pS across junctions, under 10 pA
+        # against 1 nA of dark current.
+        # Without it some operating points at ss_cold fall back to a supply ramp,
+        # after which vb_in, with the fast-charge leg off, takes 100 us to come up.
+        # the latch's SR pair is bistable with the clock stopped, so it gets a start
+        lines += ["", ".options rshunt=1e12 gmin=1e-11",
+                  ".nodeset v(xrx.xlatch.hold)=0 v(xrx.xlatch.hold_b)={:g}".format(vdd)]
+    return "\n".join(lines)
+
+
+def sample_times(start, count, sample_delay):
+    return start + np.arange(count) * BIT_TIME + sample_delay
