@@ -39,7 +39,7 @@ dpd 0 pd_in photodiode
 .model photodiode d is=1n cjo=1p m=0 eg=0 xti=0
 {light}
 {codes}
-xfe vdd 0 pd_in rep_in vb_in vbp eq4 eq3 eq2 eq1 eq0 eq_out eq_rep fe_core
+xfe vdd 0 pd_in rep_in vb_in vbp 0 eq4 eq3 eq2 eq1 eq0 eq_out eq_rep fe_core
 
 * next stage: postamp inputs and reference filter
 cin eq_out 0 60f

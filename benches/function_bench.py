@@ -17,6 +17,7 @@ def main():
     result = receive.receive("function", vdd, trim)
     print(f"errors at 0.2 uA: {result.errors_0u2}, at 1 uA: {result.errors_1u}")
     print(f"threshold_na = {trim.threshold_na:.1f}")
+    print(f"threshold_gap_mv = {trim.threshold_gap_mv:.1f}")
     print(f"residual_offset_na = {trim.residual_na:.2f}")
     print(f"margin_mv = {result.margin_mv:.3f}")
     print(f"bit_errors = {result.bit_errors}")

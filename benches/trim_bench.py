@@ -20,6 +20,7 @@ def main():
     print(f"zt_kohm = {trim.zt_ohm / 1e3:.1f}")
     print(f"confirm_eye_pct = {trim.confirm_eye_pct:.1f}")
     print(f"threshold_na = {trim.threshold_na:.1f}")
+    print(f"threshold_gap_mv = {trim.threshold_gap_mv:.1f}")
     print(f"residual_offset_na = {trim.residual_na:.2f}")
     result = receive.receive("eye", vdd, trim)
     print(f"eye_0u2_pct = {result.eye_0u2_pct:.2f}")

@@ -16,7 +16,7 @@ xwake   vdd vss clk_on pd bias_ok fast settle lat_en ready wake_logic
 * ----------------------------------------------------------------------------
 * Signal path
 * ----------------------------------------------------------------------------
-xfe     vdd vss pd_in rep_in vb_in vbp eq4 eq3 eq2 eq1 eq0 eq_out eq_rep fe_core
+xfe     vdd vss pd_in rep_in vb_in vbp pd eq4 eq3 eq2 eq1 eq0 eq_out eq_rep fe_core
 xdac    vdd vss slice7 slice6 slice5 slice4 slice3 slice2 slice1 slice0 vbn vbp rep_in
 +       slice_dac
 xref    vss eq_rep ref settle ref_filter

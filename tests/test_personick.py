@@ -60,3 +60,9 @@ def test_direct_integral_agrees():
 def test_garbled_density_fails(frequency, density):
     with pytest.raises(ValueError):
         personick.effective_current(frequency, density, 50e6)
+
+
+def test_silent_density_fails():
+    frequency = np.logspace(4, 8, 300)
+    with pytest.raises(ValueError):
+        personick.effective_current(frequency, np.zeros(300), 50e6)

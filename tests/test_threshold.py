@@ -28,24 +28,36 @@ def levels_for(pattern, dark, low_one, high_zero):
     return levels
 
 
+def set_isolated(pattern, levels, dark, pulse):
+    iso = pattern.section("iso_0u2")
+    levels[iso.first] = dark + pulse
+    return levels
+
+
 def test_midway_between_weak_one_and_strong_zero():
     pattern = procedure.standard_pattern()
-    times, signal = held_signal(pattern, levels_for(pattern, 0.010, 0.110, 0.050))
-    # midway between 110 and 50 mV, above the 10 mV dark level
-    assert procedure.threshold_above_dark(times, signal, pattern, 10e-9) == pytest.approx(0.070)
+    levels = set_isolated(pattern, levels_for(pattern, 0.010, 0.110, 0.050), 0.010, 0.160)
+    times, signal = held_signal(pattern, levels)
+    # 100 and 40 mV above dark, with 160 mV for 0.2 uA: midway is 70 mV, 87.5 nA
+    current, gap = procedure.threshold_current(times, signal, pattern, 10e-9)
+    assert current == pytest.approx(87.5e-9)
+    assert gap == pytest.approx(0.060)
 
 
 def test_order_of_extremes_does_not_matter():
     pattern = procedure.standard_pattern()
-    levels = levels_for(pattern, 0.0, 0.110, 0.050)
+    levels = set_isolated(pattern, levels_for(pattern, 0.0, 0.110, 0.050), 0.0, 0.200)
     small = pattern.section("prbs_0u2")
     levels[small.first + int(np.nonzero(small.bits == 1)[0][-1])] = 0.100
     times, signal = held_signal(pattern, levels)
-    assert procedure.threshold_above_dark(times, signal, pattern, 10e-9) == pytest.approx(0.075)
+    # the weaker one, 100 mV, wins wherever it stands: midway 75 mV of 200 mV for 0.2 uA
+    assert procedure.threshold_current(times, signal, pattern, 10e-9)[0] == pytest.approx(75e-9)
 
 
-def test_overlapping_amplitudes_fail():
+def test_overlapping_amplitudes_give_a_negative_gap():
     pattern = procedure.standard_pattern()
-    times, signal = held_signal(pattern, levels_for(pattern, 0.0, 0.040, 0.060))
-    with pytest.raises(procedure.TrimError, match="both amplitudes"):
-        procedure.threshold_above_dark(times, signal, pattern, 10e-9)
+    levels = set_isolated(pattern, levels_for(pattern, 0.0, 0.040, 0.060), 0.0, 0.200)
+    times, signal = held_signal(pattern, levels)
+    current, gap = procedure.threshold_current(times, signal, pattern, 10e-9)
+    assert gap == pytest.approx(-0.020)
+    assert current == pytest.approx(50e-9)

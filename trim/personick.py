@@ -76,6 +76,8 @@ def fit_density(frequency, density, bit_rate):
     basis = np.vstack([np.ones_like(y), y, y**2]).T
     scale = np.sqrt(share / share.max())[:, None]
     norm = s.max()
+    if norm == 0:
+        return 0.0, 0.0, 0.0
     solution, *_ = np.linalg.lstsq(basis * scale, s / norm * scale[:, 0], rcond=None)
     a, b, c = solution * norm
     return float(a), float(b / bit_rate), float(c / bit_rate**2)
@@ -86,7 +88,7 @@ def effective_current(frequency, density, bit_rate, i2=I2, i3=I3, i1=None):
     a, b, c = fit_density(frequency, density, bit_rate)
     i1 = I1 if i1 is None else i1
     mean_square = a * i2 * bit_rate + b * i1 * bit_rate**2 + c * i3 * bit_rate**3
-    if mean_square <= 0:
+    if not np.isfinite(mean_square) or mean_square <= 0:
         raise ValueError("fitted noise is not positive")
     return math.sqrt(mean_square)
 

@@ -6,7 +6,9 @@ then the slicing code from operating points with the input dark.
 
 One static slicing code must serve both 0.2 and 1 uA, so the threshold is
 placed midway between the lowest one at 0.2 uA and the highest zero at 1 uA
-that the confirming transient shows, not at half of one stated peak.
+that the confirming transient shows, not at half of one stated peak. The
+slicing search then applies that current as DC light, so the latch input
+crosses zero where the postamp is linear.
 
 Operating points and AC take the sequencer held in its final state, with the
 fast-charge leg off and the settle switch open, as in normal reception.
@@ -41,6 +43,7 @@ class Trim:
     confirm_eye_pct: float
     flatness_db: list
     threshold_na: float
+    threshold_gap_mv: float
 
 
 def small_signal(name, title, vdd, eq_code, slice_code, control):
@@ -75,8 +78,8 @@ def ac_sweep(vdd, slice_code=SLICE_ZERO + 11):
     return frequency, np.array(rows)
 
 
-def slice_sweep(vdd, eq_code, codes):
-    """Dark latch-input voltage for each slicing code, by operating points.
+def slice_sweep(vdd, eq_code, codes, light=0.0):
+    """Latch-input voltage for each slicing code, by operating points, under a DC photocurrent.
 
     Each code gets its own run, because one session of operating points
     across the codes loses some of them to supply-ramp fallbacks at ss_cold.
@@ -87,7 +90,7 @@ def slice_sweep(vdd, eq_code, codes):
     start = folder / "trim_slice_start.ic"
     levels = []
     for code in codes:
-        plain = harness.circuit(vdd, eq_code, code, pd_wave=harness.AWAKE)
+        plain = harness.circuit(vdd, eq_code, code, f"iph pd_in 0 dc {light:.6g} ac 1", pd_wave=harness.AWAKE)
         bodies = [plain]
         if start.is_file():
             bodies.append(plain + "\n" + "\n".join(spice.nodesets(start)))
@@ -102,26 +105,26 @@ def slice_sweep(vdd, eq_code, codes):
     return np.array(levels)
 
 
-def search_slice(vdd, eq_code, target, centre):
-    """Code whose dark latch input sits closest to target.
+def search_slice(vdd, eq_code, light, centre):
+    """Code at which the latch input crosses zero under a DC photocurrent at the threshold.
 
     The sweep runs two codes a step over a window of 48 codes around the code
     that the nominal LSB predicts, which spans several times the offset spread;
-    the postamp saturates further out. A target outside the window, or a
+    the postamp saturates further out. A crossing outside the window, or a
     result on the DAC's end codes, is a failure.
     """
     low, high = max(centre - 24, 0), min(centre + 24, 255)
     codes = sorted(set(range(low, high + 1, 2)) | {high})
-    levels = slice_sweep(vdd, eq_code, codes)
+    levels = slice_sweep(vdd, eq_code, codes, light)
     if np.any(np.diff(levels) > 0):
-        raise TrimError("dark latch input does not fall with the slicing code")
-    if not levels[-1] < target < levels[0]:
-        raise TrimError(f"slicing target outside codes {codes[0]} to {codes[-1]}")
-    best = int(np.argmin(np.abs(levels - target)))
+        raise TrimError("latch input does not fall with the slicing code")
+    if not levels[-1] < 0 < levels[0]:
+        raise TrimError(f"threshold outside codes {codes[0]} to {codes[-1]}")
+    best = int(np.argmin(np.abs(levels)))
     fine = [code for code in (codes[best] - 1, codes[best] + 1) if 0 <= code <= 255]
     candidates = [codes[best]] + fine
-    values = [levels[best]] + list(slice_sweep(vdd, eq_code, fine))
-    pick = int(np.argmin(np.abs(np.array(values) - target)))
+    values = [levels[best]] + list(slice_sweep(vdd, eq_code, fine, light))
+    pick = int(np.argmin(np.abs(values)))
     code = candidates[pick]
     if code in (0, 255):
         raise TrimError(f"slicing search ended on code {code}")
@@ -163,29 +166,34 @@ def standard_pattern():
     ])
 
 
-def threshold_above_dark(times, signal, pattern, delay, aperture=APERTURE):
-    """Latch-input level, above the dark one, midway between the highest zero at 1 uA
-    and the lowest one at 0.2 uA, each taken over the latch's aperture."""
+def threshold_current(times, signal, pattern, delay, aperture=APERTURE):
+    """Input current midway between the highest zero at 1 uA and the lowest one at 0.2 uA.
+
+    Each level is taken over the latch's aperture and scaled to current by the
+    isolated pulse at 0.2 uA, where the chain is still linear. Returns the
+    current and the gap between the two levels at the latch input.
+    """
     iso = pattern.section("iso_0u2")
-    dark = float(np.interp(harness.sample_times(iso.start - harness.BIT_TIME, 1, delay), times, signal)[0])
+    dark, peak = np.interp(harness.sample_times(iso.start - harness.BIT_TIME, 2, delay), times, signal)
+    pulse = peak - dark
+    if pulse <= 0:
+        raise TrimError("the isolated pulse at 0.2 uA does not rise above the dark level")
     small, large = pattern.section("prbs_0u2"), pattern.section("prbs_1u")
     lowest_one, highest_zero = np.inf, -np.inf
     for shift in (0.0, aperture / 2, aperture):
         values = np.interp(harness.sample_times(small.start, small.bits.size, delay + shift), times, signal)
-        lowest_one = min(lowest_one, values[small.bits == 1].min())
+        lowest_one = min(lowest_one, values[small.bits == 1].min() - dark)
         values = np.interp(harness.sample_times(large.start, large.bits.size, delay + shift), times, signal)
-        highest_zero = max(highest_zero, values[large.bits == 0].max())
-    if lowest_one <= highest_zero:
-        raise TrimError("no threshold serves both amplitudes: the lowest one at 0.2 uA "
-                        f"is {1e3 * (highest_zero - lowest_one):.1f} mV under the highest zero at 1 uA")
-    return (lowest_one + highest_zero) / 2 - dark
+        highest_zero = max(highest_zero, values[large.bits == 0].max() - dark)
+    # a negative gap means that no threshold serves both; the midpoint is still the least bad
+    return SENSITIVITY * (lowest_one + highest_zero) / 2 / pulse, float(lowest_one - highest_zero)
 
 
 def confirm(vdd, eq_code, slice_code):
     """One transient of the standard pattern: the eye at the stated peak must be open.
 
     Returns the sampling delay that suits both amplitudes, the eye at 0.2 uA
-    and the threshold above the dark level that serves both amplitudes.
+    and the threshold current that serves both amplitudes.
     """
     pattern = standard_pattern()
     times, signal, _ = pattern.simulate("trim_confirm", vdd, eq_code, slice_code, 10e-9)
@@ -199,7 +207,7 @@ def confirm(vdd, eq_code, slice_code):
     opening = pattern.eye(times, signal, "iso_0u2", "prbs_0u2", delay)
     if opening <= 0:
         raise TrimError(f"confirming transient: eye closed ({opening:.1f}%) at code {eq_code}")
-    return delay, opening, threshold_above_dark(times, signal, pattern, delay)
+    return delay, opening, threshold_current(times, signal, pattern, delay)
 
 
 def production_trim(vdd):
@@ -209,12 +217,12 @@ def production_trim(vdd):
     eq_code = int(np.argmin(ripple))
     zt = float(np.abs(responses[eq_code][0]))
     centre = SLICE_ZERO + round(SENSITIVITY / 2 / NOMINAL_LSB)
-    delay, opening, threshold = confirm(vdd, eq_code, centre)
-    target = -threshold
-    slice_code, level = search_slice(vdd, eq_code, target, centre)
-    residual = (level - target) / zt * 1e9
-    return Trim(eq_code, slice_code, delay, zt, residual, opening, [float(r) for r in ripple],
-                threshold / zt * 1e9)
+    delay, opening, (threshold, gap) = confirm(vdd, eq_code, centre)
+    slice_code, level = search_slice(vdd, eq_code, threshold, centre + round((threshold - SENSITIVITY / 2)
+                                                                            / NOMINAL_LSB))
+    residual = level / zt * 1e9
+    return Trim(eq_code, slice_code, delay, zt, residual, opening, [float(r) for r in ripple], threshold * 1e9,
+                gap * 1e3)
 
 
 # ----------------------------------------------------------------------------

@@ -13,6 +13,7 @@ C {iopin.sym} -400 -120 0 0 {name=p3 lab=pd_in}
 C {iopin.sym} -400 -80 0 0 {name=p4 lab=rep_in}
 C {iopin.sym} -400 -40 0 0 {name=p5 lab=vb_in}
 C {ipin.sym} -400 0 0 0 {name=p6 lab=vbp}
+C {ipin.sym} -400 20 0 0 {name=p14 lab=pd}
 C {ipin.sym} -400 40 0 0 {name=p7 lab=eq4}
 C {ipin.sym} -400 80 0 0 {name=p8 lab=eq3}
 C {ipin.sym} -400 120 0 0 {name=p9 lab=eq2}
@@ -90,7 +91,7 @@ C {lab_pin.sym} 420 430 0 0 {name=l50 lab=pre_out}
 C {lab_pin.sym} 420 400 0 0 {name=l51 lab=vdd}
 T {10 units, 100 uA} 410 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=RG W=4 L=38.104 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 370 0 0 {name=l52 lab=vdd}
+C {lab_pin.sym} 600 370 0 0 {name=l52 lab=rg_top}
 C {lab_pin.sym} 600 430 0 0 {name=l53 lab=pre_out}
 C {lab_pin.sym} 580 400 0 0 {name=l54 lab=vss}
 T {3.2k sets Av near 12} 610 450 0 0 0.2 0.2 {}
@@ -177,7 +178,7 @@ C {lab_pin.sym} 420 1030 0 0 {name=l107 lab=rep_pre}
 C {lab_pin.sym} 420 1000 0 0 {name=l108 lab=vdd}
 T {5 units} 410 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 1000 0 0 {name=RGR W=2 L=36.9 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 970 0 0 {name=l109 lab=vdd}
+C {lab_pin.sym} 600 970 0 0 {name=l109 lab=rg_top_r}
 C {lab_pin.sym} 600 1030 0 0 {name=l110 lab=rep_pre}
 C {lab_pin.sym} 580 1000 0 0 {name=l111 lab=vss}
 T {6.2k levels rep_pre with pre_out} 610 1050 0 0 0.2 0.2 {}
@@ -252,3 +253,16 @@ C {lab_pin.sym} 180 1500 0 0 {name=l159 lab=vbpf}
 C {lab_pin.sym} 220 1530 0 0 {name=l160 lab=vdd}
 C {lab_pin.sym} 220 1500 0 0 {name=l161 lab=vdd}
 T {1.7 pF to vdd: load noise rolls off above 1.6 MHz, 100 ns to wake} 210 1550 0 0 0.2 0.2 {}
+T {power-down cut of the gain resistors} 600 1360 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1500 0 0 {name=MSW L=0.15 W=40 nf=4 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1470 0 0 {name=l162 lab=vdd}
+C {lab_pin.sym} 580 1500 0 0 {name=l163 lab=pd}
+C {lab_pin.sym} 620 1530 0 0 {name=l164 lab=rg_top}
+C {lab_pin.sym} 620 1500 0 0 {name=l165 lab=vdd}
+T {40 ohm against 3.2k; opens the 30 uA path through the equalizer in power-down} 610 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1500 0 0 {name=MSWR L=0.15 W=20 nf=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1470 0 0 {name=l166 lab=vdd}
+C {lab_pin.sym} 980 1500 0 0 {name=l167 lab=pd}
+C {lab_pin.sym} 1020 1530 0 0 {name=l168 lab=rg_top_r}
+C {lab_pin.sym} 1020 1500 0 0 {name=l169 lab=vdd}
+T {half of MSW for the replica} 1010 1550 0 0 0.2 0.2 {}
