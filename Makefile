@@ -2,11 +2,12 @@
 # Makefile                     TELOQ build and test entry points
 # ============================================================================
 
+PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists check clean receive
+.PHONY: all netlists check clean receive plots
 all: netlists logic
 
 include rtl/logic.mk
@@ -33,3 +34,7 @@ clean:
 # the macro receiving PRBS7 at the typical corner
 receive: all
 	signoff sim signoff/teloq.toml function --corner tt --samples 0
+
+# datasheet figures from the last sign-off run (needs matplotlib)
+plots:
+	python3 doc/plots.py

@@ -47,9 +47,13 @@ def main():
     trim = procedure.production_trim(vdd)
     print(f"trim: eq code {trim.eq_code}, slice code {trim.slice_code}")
     release = harness.PD_RELEASE
-    good, margin = wake_run("wake", vdd, trim, release + 3.4e-6)
+    stop = release + 3.4e-6
+    good, margin = wake_run("wake", vdd, trim, stop)
     if good is None:
-        raise procedure.TrimError("bits never settled after power-down release")
+        # the run's length is then a lower bound, and it fails the row as it should
+        print("bits were still wrong at the end of the run: wake_us is a lower bound")
+        print(f"wake_us = {(stop - release) * 1e6:.3f}")
+        return
     print(f"first bit of the correct run read at {good * 1e6:.3f} us")
 
     # supply ramp with pd held low, at the typical corner only

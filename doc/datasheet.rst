@@ -108,14 +108,73 @@ stages.
 4. Characteristics
 ==================
 
-CHARACTERISTICS
+The table below gives each row of the specification with the figure at each
+corner, from the sign-off run of CI on the schematic. Corners are tt (1.8 V,
+27 C), ss_cold (1.7 V, -20 C, resistors and capacitors high), ss_hot (1.7 V,
+85 C, high) and ff_hot (1.9 V, 85 C, low). A dash marks a corner where the
+bench gave no figure; the pending list gives the reason.
+
+================ ============ ======== ======== ======== ======== ===========
+Row              Limit        tt       ss_cold  ss_hot   ff_hot   Bench
+================ ============ ======== ======== ======== ======== ===========
+noise            6 nA rms max 4.44     3.86     4.75     7.03     noise
+eye_sensitivity  70% min      89.7     84.8     82.4     94.1     trim
+eye_overload     50% min      85.4     76.5     78.0     94.1     trim
+trim_low         70% max      55.6     63.6     65.5     48.4     trim_range
+trim_high        130% min     158.1    180.9    182.4    136.5    trim_range
+trim_step        5% max       3.59     4.35     4.08     3.04     trim_range
+function         0 bits       0        33       65       0        function
+wake             2 us max     1.27     --       --       1.23     wake
+power            2 mW max     1.78                                supply
+power_down       2 uA max     0.19     0.017    0.017    2.02     supply, 85 C
+bias_start       500 ns max   215      201      149      174      startup
+bias_ramp        1 min        1        1        1        1        startup
+bias_loop        0.9 max      0.59     0.56     0.58     0.62     bias_loop
+================ ============ ======== ======== ======== ======== ===========
+
+With ten mismatch samples at tt, eight trimmed parts receive both amplitudes
+with no bit error; two stop in the trim (function_mismatch). With five
+samples the wake-up takes WAKE_SAMPLES. The sequencer's own testbench finds
+no failure and no unknown output after reset (logic_bench, logic_reset).
+
+The trim codes and the sampling delay from the same run are listed below.
+
+========= ======= ========= ============ ============== ============
+Corner    eq code slice code delay, ns   threshold, nA  Zt, kohm
+========= ======= ========= ============ ============== ============
+tt        13      64        21.25        156            931
+ss_cold   9       72        21.50        186            1150
+ss_hot    8       69        21.50        204            997
+ff_hot    18      56        21.25        126            158
+========= ======= ========= ============ ============== ============
+
+Zt is the low-frequency transimpedance from the photodiode to the latch
+input. The figures below show the eye at the latch input at tt and the
+transimpedance of all 32 equalizer codes, from a schematic run of the
+function and trim benches at tt (doc/plots.py).
+
+.. image:: eye_tt.png
+
+.. image:: trim_ac_tt.png
 
 5. Noise
 ========
 
-NOISE_SECTION
+The effective input noise current is computed from the .noise input density
+at the latch input with the Personick integrals for a rectangular NRZ input
+and a raised-cosine output (I2 0.562, I3 0.0868), fitting white, f and f^2
+terms over the band up to the bit rate. It is an estimate: ngspice has no
+periodic noise analysis, and the clocked latch is silent in .noise. At tt
+the shares of the mean square are Rr 58%, M1 16%, R2 9%, the vb_in reference
+device 4%, and the postamp pair 3% (noise bench log). At ff_hot the noise of
+the bias core reaches the input through the vb_in loop and adds about 5 nA.
 
 6. Not yet met or not yet built
 ===============================
 
-PENDING_SECTION
+Every row that is not met and every part that is not built yet is listed in
+signoff/pending with its reason. In short, the function and wake rows fail at
+ss_cold and ss_hot because the tail after a run of ones at 1 uA reaches the
+ones at 0.2 uA, the noise row fails at ff_hot, power-down misses by 1% at
+ff_hot, and the drawn core, the model, the logic flow and the planted faults
+are still to come.

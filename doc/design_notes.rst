@@ -56,6 +56,56 @@ into pre_out, 1.2 nA of the effective input noise at tt (fe_core noise
 scratch bench). A 50 kohm and 1.7 pF low-pass on the load gates inside
 fe_core removes it above 1.6 MHz and adds 100 ns to the wake-up of the loads.
 
+1.6 Power-down current through the equalizers
+----------------------------------------------
+
+The first supply run drew 49 uA in power-down at 85 C. With M1 off, each
+gain resistor pulled its preamplifier output to vdd, and the equalizer's
+60 kohm to vss carried about 28 uA in each channel. A PMOS switch on pd now
+opens the top of each gain resistor (40 ohm against 3.2 kohm), and the
+power-down current is 0.19 uA at tt and 85 C (supply bench). The first
+switches, L=0.15 um, leaked 2.02 uA at ff_hot and 85 C in the sign-off run;
+at L=0.35 um (60 um wide) the figure is 0.10 uA (supply bench at ff_hot).
+
+1.7 Slicing DAC slow to settle after wake-up
+--------------------------------------------
+
+Every eye at 0.2 uA closed to 30 to 46% because rep_in still moved a
+microsecond after settle fell (wake probe at tt): the DAC's weak-inversion
+gate line, about 5 pF of L=4 units fed by half a microampere, settled with a
+time constant near 0.5 us. The units are now L=1, which settles the line by
+0.9 us and left 0.2 mV on ref when settle falls.
+
+1.8 Slicing DAC too slow to simulate
+------------------------------------
+
+The DAC was drawn as 321 single-finger units, which tripled the time of
+every macro transient (46 s against 14 s for 1 us at tt). Each bit is now
+one device of 2^k fingers of the unit. The DNL grew from 0.001 to 1.5 LSB at
+ss_cold, and at ff_hot one carry steps back by 0.2 LSB (slice_dac bench), so
+the plan's monotonic budget is missed there. The trim's slicing search uses
+two-code steps and judges the fall of the transfer over them.
+
+1.9 One threshold for 0.2 and 1 uA
+----------------------------------
+
+With the threshold at half of 0.2 uA, the function bench at tt missed 3 bits
+at 1 uA: a single zero after two ones sat only 4 mV under the threshold at
+the latch input, because the chain's tail after a long run at 1 uA is about
+10% of the amplitude. The trim now places the threshold midway between the
+lowest one at 0.2 uA and the highest zero at 1 uA, both read over the latch's
+aperture in the confirming transient, and the function bench at tt receives
+both amplitudes with one set of codes. At ss_hot the two levels overlap by
+15 mV, which is listed as unmet.
+
+1.10 Latch aperture at 1 uA
+---------------------------
+
+The first sampling delay was the widest eye at 0.2 uA alone. At 1 uA the
+latch input was on the right side at the clock edge but crossed over within
+the next nanosecond, and the latch decided wrongly (16 bits at tt). The delay
+is now chosen so that both eyes stay open from the edge to 1 ns after it.
+
 2. Benches and trim
 ===================
 
@@ -81,3 +131,55 @@ The common roll-off from 15 to 25 MHz comes from the equalizer pole and two
 postamp poles, and a one-pole fit of 1/|Z|^2 against f^2 gave a negative
 intercept at tt. The pole is now taken from the local slope of the
 response at the band centre.
+
+2.4 Operating points that fall back to a supply ramp
+----------------------------------------------------
+
+At ss_cold some operating points of the macro failed gmin and source
+stepping, and ngspice fell back to a transient from a supply ramp, after
+which vb_in (with the fast-charge leg off) was still low. The AC sweep then
+returned codes with a third of their gain. Small-signal runs now add 1 pS
+from every node to ground and 10 pS across junctions, start from one good
+operating point written by wrnodev, and fail when any operating point falls
+back. The slicing search runs each code on its own, again from the code
+before it or with tighter tolerances where needed.
+
+2.5 Co-simulation against a power-down edge
+-------------------------------------------
+
+A transient that raised pd again at 6 us stopped with a time reversal in
+Icarus's VPI shim. The supply bench now takes power-down from a separate
+transient held in power-down from the start.
+
+3. Blocks from the first cut
+============================
+
+3.1 Bias
+--------
+
+A plain diode could not hold vb_in within 2 mV against 2 uA through the two
+input resistors, so vb_in is regulated by a follower loop (46 ohm). The
+fast-charge leg first kicked vbp and the reference when it turned off, then
+pushed its mismatch current into vb_in (9 mV steps in half of the samples);
+it is now a true diode at the same density behind a switch and 10 kohm, and
+its step is 0.17 mV on average over ten samples at tt. Core noise reached
+vb_in at 137 nV/rtHz until the leg's source took vbp through a 2 Mohm and
+20 pF filter, which is precharged from a replica while fast is high.
+
+3.2 Post-amplifier and latch
+----------------------------
+
+An lvt input pair left the postamp's first stage too little headroom (gain 3,
+5.4 nV/rtHz); a regular pair with its body at vdd fixed both. An lvt pair in
+the latch gave 10 mV of offset, so the latch uses a 28/0.5 regular pair. The
+latch remembered its last decision by up to 4.6 mV at ff_hot until the SR
+inputs got skewed inverters, and L=0.15 PMOS devices leaked up to 290 nA at
+ff_hot, so every PMOS that is off while idle has L=0.35.
+
+3.3 Sequencer
+-------------
+
+Twelve flops clocked in power-down would draw about 16 uA from Liberty
+figures, so the counter's clock passes a latch-based gate on pd. A reset
+held from power-up was then never seen in Icarus until the reset term was
+written as always_comb, which runs once at time zero.

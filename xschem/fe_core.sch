@@ -254,13 +254,13 @@ C {lab_pin.sym} 220 1530 0 0 {name=l160 lab=vdd}
 C {lab_pin.sym} 220 1500 0 0 {name=l161 lab=vdd}
 T {1.7 pF to vdd: load noise rolls off above 1.6 MHz, 100 ns to wake} 210 1550 0 0 0.2 0.2 {}
 T {power-down cut of the gain resistors} 600 1360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1500 0 0 {name=MSW L=0.15 W=40 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1500 0 0 {name=MSW L=0.35 W=60 nf=6 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1470 0 0 {name=l162 lab=vdd}
 C {lab_pin.sym} 580 1500 0 0 {name=l163 lab=pd}
 C {lab_pin.sym} 620 1530 0 0 {name=l164 lab=rg_top}
 C {lab_pin.sym} 620 1500 0 0 {name=l165 lab=vdd}
-T {40 ohm against 3.2k; opens the 30 uA path through the equalizer in power-down} 610 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1500 0 0 {name=MSWR L=0.15 W=20 nf=2 model=pfet_01v8 spiceprefix=X}
+T {about 60 ohm against 3.2k; opens the 30 uA path through the equalizer in power-down; L=0.35 against leakage at 85 C} 610 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1500 0 0 {name=MSWR L=0.35 W=30 nf=3 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1470 0 0 {name=l166 lab=vdd}
 C {lab_pin.sym} 980 1500 0 0 {name=l167 lab=pd}
 C {lab_pin.sym} 1020 1530 0 0 {name=l168 lab=rg_top_r}
