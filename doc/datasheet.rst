@@ -111,22 +111,26 @@ stages.
 The table below gives each row of the specification with the figure at each
 corner, from the sign-off run of CI on the schematic. Corners are tt (1.8 V,
 27 C), ss_cold (1.7 V, -20 C, resistors and capacitors high), ss_hot (1.7 V,
-85 C, high) and ff_hot (1.9 V, 85 C, low). A dash marks a corner where the
-bench gave no figure; the pending list gives the reason.
+85 C, high) and ff_hot (1.9 V, 85 C, low). At ss_cold and ss_hot the bits at
+0.2 uA are still wrong at the end of the wake run, and the run's length is
+printed as a lower bound. At ss_cold the noise bench's starting operating
+point fell back to a supply ramp in this run and gave no figure; an earlier
+run of the same circuit but for the power-down switches gave 3.86 nA. The
+pending list gives the reasons.
 
 ================ ============ ======== ======== ======== ======== ===========
 Row              Limit        tt       ss_cold  ss_hot   ff_hot   Bench
 ================ ============ ======== ======== ======== ======== ===========
-noise            6 nA rms max 4.44     3.86     4.75     7.03     noise
-eye_sensitivity  70% min      89.7     84.8     82.4     94.1     trim
-eye_overload     50% min      85.4     76.5     78.0     94.1     trim
-trim_low         70% max      55.6     63.6     65.5     48.4     trim_range
-trim_high        130% min     158.1    180.9    182.4    136.5    trim_range
-trim_step        5% max       3.59     4.35     4.08     3.04     trim_range
+noise            6 nA rms max 4.44     --       4.76     7.03     noise
+eye_sensitivity  70% min      89.7     84.7     82.5     94.1     trim
+eye_overload     50% min      85.3     76.3     77.9     94.2     trim
+trim_low         70% max      55.6     63.5     65.5     48.4     trim_range
+trim_high        130% min     158.1    180.8    182.4    136.4    trim_range
+trim_step        5% max       3.58     4.33     4.07     3.03     trim_range
 function         0 bits       0        33       65       0        function
-wake             2 us max     1.27     --       --       1.23     wake
+wake             2 us max     1.27     >3.4     >3.4     1.23     wake
 power            2 mW max     1.78                                supply
-power_down       2 uA max     0.19     0.017    0.017    2.02     supply, 85 C
+power_down       2 uA max     0.019    0.005    0.005    0.102    supply, 85 C
 bias_start       500 ns max   215      201      149      174      startup
 bias_ramp        1 min        1        1        1        1        startup
 bias_loop        0.9 max      0.59     0.56     0.58     0.62     bias_loop
@@ -134,7 +138,8 @@ bias_loop        0.9 max      0.59     0.56     0.58     0.62     bias_loop
 
 With ten mismatch samples at tt, eight trimmed parts receive both amplitudes
 with no bit error; two stop in the trim (function_mismatch). With five
-samples the wake-up takes WAKE_SAMPLES. The sequencer's own testbench finds
+samples the wake-up takes 1.13 to 1.31 us for four seeds, and seed 2 stops in
+the trim for the same reason. The sequencer's own testbench finds
 no failure and no unknown output after reset (logic_bench, logic_reset).
 
 The trim codes and the sampling delay from the same run are listed below.
@@ -142,10 +147,10 @@ The trim codes and the sampling delay from the same run are listed below.
 ========= ======= ========= ============ ============== ============
 Corner    eq code slice code delay, ns   threshold, nA  Zt, kohm
 ========= ======= ========= ============ ============== ============
-tt        13      64        21.25        156            931
-ss_cold   9       72        21.50        186            1150
-ss_hot    8       69        21.50        204            997
-ff_hot    18      56        21.25        126            158
+tt        13      64        21.25        157            935
+ss_cold   9       72        21.50        187            1157
+ss_hot    8       69        21.50        205            989
+ff_hot    18      56        21.25        126            156
 ========= ======= ========= ============ ============== ============
 
 Zt is the low-frequency transimpedance from the photodiode to the latch
@@ -175,6 +180,6 @@ the bias core reaches the input through the vb_in loop and adds about 5 nA.
 Every row that is not met and every part that is not built yet is listed in
 signoff/pending with its reason. In short, the function and wake rows fail at
 ss_cold and ss_hot because the tail after a run of ones at 1 uA reaches the
-ones at 0.2 uA, the noise row fails at ff_hot, power-down misses by 1% at
-ff_hot, and the drawn core, the model, the logic flow and the planted faults
-are still to come.
+ones at 0.2 uA, the noise row fails at ff_hot, two of ten mismatch samples
+stop in the trim on a carry step of the slicing DAC, and the drawn core, the
+model, the logic flow and the planted faults are still to come.

@@ -183,3 +183,12 @@ Twelve flops clocked in power-down would draw about 16 uA from Liberty
 figures, so the counter's clock passes a latch-based gate on pd. A reset
 held from power-up was then never seen in Icarus until the reset term was
 written as always_comb, which runs once at time zero.
+
+2.6 Sign-off run time
+---------------------
+
+A whole sign-off run took 33 minutes of simulation on eight cores, against
+the 30 minutes that CI aims at. Every trimmed run simulates two 9 us
+transients of the macro (the confirming one and its own), about four minutes
+each at one corner, and the function and wake rows take fifteen such runs
+with their mismatch samples.

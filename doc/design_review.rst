@@ -11,8 +11,9 @@ specification and the plan, and a second reading of the plan found three more
 cases. The table below gives each failing case, its severity, the fix, and the
 test or run that covers it with its result. Figures are from the schematic.
 
-The results are from the sign-off run of CI on the schematic unless a row
-names another run.
+The results are from the sign-off run of CI on the schematic. Where a row
+names a block bench (m1_noise, fe_overload, slice_dac, startup), the figure
+comes from a signoff sim run of that bench on the schematic, outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -64,15 +65,16 @@ names another run.
      - major
      - Fast-charge leg at the same density; settle and the latch counted from
        bias_ok.
-     - wake row at every corner, with light on through power-down:
-       WAKE_RESULT
+     - wake row at every corner, with light on through power-down: 1.27 us
+       at tt and 1.23 us at ff_hot; at ss_cold and ss_hot the bits are not
+       all right within the 3.4 us run, because of C2. Open, listed.
    * - R6
      - A supply ramp with pd low leaves the sequencer in any state.
      - major
      - Reset is pd or not bias_ok, through a two-stage synchroniser.
      - logic_reset row (Icarus, pd low from time zero, bias_ok late): 0
        unknown outputs. Wake run after a 2 us supply ramp with pd low at tt:
-       RAMP_RESULT
+       correct bits from 0.71 us after the ramp ends.
    * - R7
      - Plain flatness picks an overboosted code.
      - major
@@ -102,7 +104,8 @@ names another run.
        density behind a switch.
      - startup bench: step 0.10 to 0.13 mV over the corners, 0.17 mV mean
        and 0.11 mV sigma over ten samples (bias block run). wake_mismatch
-       row, five seeds: WAKE_MISMATCH_RESULT
+       row, five seeds: 1.13 to 1.31 us for four; seed 2 stops in the trim on a
+       carry step of the slicing DAC. Open, listed.
    * - C2
      - One static slicing code is not shown to serve both 0.2 and 1 uA.
      - major

@@ -49,8 +49,9 @@ class Trim:
 def small_signal(name, title, vdd, eq_code, slice_code, control):
     """Operating points, AC or noise of the awake macro, from a starting point at its own codes."""
     body = harness.circuit(vdd, eq_code, slice_code, pd_wave=harness.AWAKE)
-    seed = body
-    return spice.seeded_run(name, title, seed, body, "\n".join(control))
+    seeds = [body, body + "\n.options abstol=1e-11 vntol=1e-5",
+             harness.circuit(vdd, 0, SLICE_ZERO + 11, pd_wave=harness.AWAKE)]
+    return spice.seeded_run(name, title, seeds, body, "\n".join(control))
 
 
 def alter_code(prefix, code, bits, vdd):

@@ -151,17 +151,17 @@ def nodesets(path):
     return lines
 
 
-def seeded_run(name, title, seed_body, body, control, minutes=20):
+def seeded_run(name, title, seed_bodies, body, control, minutes=20):
     """Small-signal run whose operating points start from one good solution.
 
     Newton's method alone does not find every operating point of the macro,
     so one operating point of a configuration that converges is written out,
-    and every node starts from it in the run itself.
+    and every node starts from it in the run itself. The seed configurations
+    are tried in turn until one converges without falling back.
     """
     _, _, folder = environment()
     seed = folder / f"{name}_seed.ic"
-    run(f"{name}_seed", deck(f"{title}, starting point", seed_body, f"op\nwrnodev {seed}", held=True),
-        minutes, strict_op=True)
+    first_clean(f"{name}_seed", f"{title}, starting point", seed_bodies, f"op\nwrnodev {seed}", minutes)
     return run(name, deck(title, body + "\n" + "\n".join(nodesets(seed)), control, held=True), minutes,
                strict_op=True)
 

@@ -31,15 +31,15 @@ four corners of the specification. Noise figures are estimates from .noise.
 
 | Row | Limit | tt | Worst corner | Met |
 |---|---|---|---|---|
-| Effective input noise (estimate from .noise) | 6 nA rms | 4.44 | 7.03 at ff_hot | tt, ss_cold, ss_hot |
-| Eye at 0.2 uA after trim | 70% | 89.7% | 82.4% at ss_hot | all corners |
-| Eye at 1 uA after trim | 50% | 85.4% | 76.5% at ss_cold | all corners |
+| Effective input noise (estimate from .noise) | 6 nA rms | 4.44 | 7.03 at ff_hot | tt, ss_hot |
+| Eye at 0.2 uA after trim | 70% | 89.7% | 82.5% at ss_hot | all corners |
+| Eye at 1 uA after trim | 50% | 85.3% | 76.3% at ss_cold | all corners |
 | Trim range, shortest and longest zero | 70%, 130% | 55.6%, 158% | 65.5% at ss_hot, 136% at ff_hot | all corners |
-| Largest trim step | 5% | 3.6% | 4.35% at ss_cold | all corners |
+| Largest trim step | 5% | 3.6% | 4.33% at ss_cold | all corners |
 | Bit errors, PRBS7 at 0.2 and 1 uA | 0 | 0 | 65 at ss_hot | tt, ff_hot |
-| Wake-up to correct bits | 2 us | 1.27 us | not settled at ss_cold, ss_hot | tt, ff_hot |
+| Wake-up to correct bits | 2 us | 1.27 us | over 3.4 us at ss_cold, ss_hot | tt, ff_hot |
 | Power at tt | 2 mW | 1.78 mW | | tt |
-| Power-down current at 85 C | 2 uA | 0.19 uA | 2.02 uA at ff_hot | tt, ss |
+| Power-down current at 85 C | 2 uA | 0.019 uA | 0.10 uA at ff_hot | all corners |
 | Bias start-up | 500 ns | 215 ns | 215 ns at tt | all corners |
 | Bias loop gain | 0.9 | 0.59 | 0.62 at ff_hot | all corners |
 
