@@ -155,8 +155,8 @@ ff_hot    18      56        21.25        126            156
 
 Zt is the low-frequency transimpedance from the photodiode to the latch
 input. The figures below show the eye at the latch input at tt and the
-transimpedance of all 32 equalizer codes, from a schematic run of the
-function and trim benches at tt (doc/plots.py).
+transimpedance of all 32 equalizer codes, drawn by doc/plots.py from the
+function and trim benches of the same sign-off run at tt (schematic).
 
 .. image:: eye_tt.png
 
