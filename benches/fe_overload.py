@@ -67,8 +67,7 @@ wrdata overload.txt v(pd_in) v(eq_out)
     pattern = procedure.Pattern([("lead", [0] * 8, 0.0), ("iso", [1] + [0] * 24, AMPLITUDE),
                                  ("prbs", list(eye.prbs7(127)), AMPLITUDE)], data_start=START)
     prbs = pattern.section("prbs")
-    iso = pattern.section("iso")
-    baseline, peak = np.interp(harness.sample_times(iso.start - harness.BIT_TIME, 2, 10e-9), times, out)
+    baseline, peak = pattern.isolated(times, out, "iso", 10e-9)
     delay = procedure.pick_delay(times, out, [(prbs.bits, prbs.start, max(peak - baseline, 1e-6))],
                                  np.arange(2e-9, 38e-9, 0.25e-9), aperture=0.0)
     opening = pattern.eye(times, out, "iso", "prbs", delay)

@@ -41,7 +41,8 @@ comes from a signoff sim run of that bench on the schematic, outside CI.
        replica at half scale.
      - fe_overload bench, fe_core alone at ss_cold before the postamp was
        sized: gate drop 43.4 mV against 0.75 Id/gm of 58.1 mV, eye at eq_out
-       84%. eye_overload at every corner: 76 to 94%. Met.
+       84%; with the final fe_core (C1 0.94 pF) the same bench gives 43.4 mV
+       and 91%. eye_overload at every corner: 76 to 94%. Met.
    * - R3
      - nfet_01v8 flicker noise and a gamma of 1.3 to 1.8 break the noise
        budget.

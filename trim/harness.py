@@ -15,6 +15,8 @@ LIGHT_EDGE = 1e-9
 PD_RELEASE = 100e-9
 # pd held low, for operating points, AC and noise
 AWAKE = "dc 0"
+# tighter tolerances, a second try for an operating point that fell back
+TIGHT = "\n.options abstol=1e-11 vntol=1e-5"
 
 
 def code_sources(prefix, code, bits, vdd):

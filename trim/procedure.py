@@ -49,7 +49,7 @@ class Trim:
 def small_signal(name, title, vdd, eq_code, slice_code, control):
     """Operating points, AC or noise of the awake macro, from a starting point at its own codes."""
     body = harness.circuit(vdd, eq_code, slice_code, pd_wave=harness.AWAKE)
-    seeds = [body, body + "\n.options abstol=1e-11 vntol=1e-5",
+    seeds = [body, body + harness.TIGHT,
              harness.circuit(vdd, 0, SLICE_ZERO + 11, pd_wave=harness.AWAKE)]
     return spice.seeded_run(name, title, seeds, body, "\n".join(control))
 
@@ -95,7 +95,7 @@ def slice_sweep(vdd, eq_code, codes, light=0.0):
         bodies = [plain]
         if start.is_file():
             bodies.append(plain + "\n" + "\n".join(spice.nodesets(start)))
-        bodies.append(plain + "\n.options abstol=1e-11 vntol=1e-5")
+        bodies.append(plain + harness.TIGHT)
         control = ["op", f"let d = {LATCH}", f'echo "slice {code} $&d"', f"wrnodev {start}"]
         log = spice.first_clean("trim_slice", "production trim, slicing code by operating points", bodies,
                                 "\n".join(control))
@@ -174,8 +174,7 @@ def threshold_current(times, signal, pattern, delay, aperture=APERTURE):
     isolated pulse at 0.2 uA, where the chain is still linear. Returns the
     current and the gap between the two levels at the latch input.
     """
-    iso = pattern.section("iso_0u2")
-    dark, peak = np.interp(harness.sample_times(iso.start - harness.BIT_TIME, 2, delay), times, signal)
+    dark, peak = pattern.isolated(times, signal, "iso_0u2", delay)
     pulse = peak - dark
     if pulse <= 0:
         raise TrimError("the isolated pulse at 0.2 uA does not rise above the dark level")
@@ -200,8 +199,7 @@ def confirm(vdd, eq_code, slice_code):
     times, signal, _ = pattern.simulate("trim_confirm", vdd, eq_code, slice_code, 10e-9)
     sections = []
     for name in ("0u2", "1u"):
-        iso = pattern.section("iso_" + name)
-        baseline, peak = np.interp(harness.sample_times(iso.start - harness.BIT_TIME, 2, 10e-9), times, signal)
+        baseline, peak = pattern.isolated(times, signal, "iso_" + name, 10e-9)
         prbs = pattern.section("prbs_" + name)
         sections.append((prbs.bits, prbs.start, max(peak - baseline, 1e-6)))
     delay = pick_delay(times, signal, sections, np.arange(2e-9, 38e-9, 0.25e-9))
@@ -277,10 +275,14 @@ class Pattern:
         data = spice.table(folder / "transient.txt")
         return data[:, 0], data[:, 1], data[:, 3]
 
+    def isolated(self, times, signal, name, delay):
+        """Dark level one bit before an isolated one, and the one itself, at the sampling delay."""
+        iso = self.section(name)
+        dark, peak = np.interp(harness.sample_times(iso.start - harness.BIT_TIME, 2, delay), times, signal)
+        return float(dark), float(peak)
+
     def eye(self, times, signal, isolated, prbs, delay):
-        iso = self.section(isolated)
-        edge = harness.sample_times(iso.start - harness.BIT_TIME, 2, delay)
-        baseline, peak = np.interp(edge, times, signal)
+        baseline, peak = self.isolated(times, signal, isolated, delay)
         section = self.section(prbs)
         values = np.interp(harness.sample_times(section.start, section.bits.size, delay), times, signal)
         return eye.eye_opening(values, section.bits, peak, baseline)
