@@ -27,8 +27,9 @@ def instance(name, vectors):
 
 def main():
     vdd = spice.supply()
-    trim = procedure.production_trim(vdd)
-    print(f"trim: eq code {trim.eq_code}, slice code {trim.slice_code}")
+    # the slicing code does not bear on the noise, so only the equalizer is trimmed
+    eq_code, _, _ = procedure.equalizer_code(vdd)
+    print(f"trim: eq code {eq_code}, slice code {procedure.CENTRE_CODE}")
 
     # KLU breaks .noise, so the default solver is used
     control = ["set sqrnoise",
@@ -36,8 +37,8 @@ def main():
                "setplot noise1",
                "set filetype=ascii",
                "write noise.raw all"]
-    procedure.small_signal("noise", "noise bench, .noise of the trimmed macro", vdd, trim.eq_code,
-                           trim.slice_code, control)
+    procedure.small_signal("noise", "noise bench, .noise of the trimmed macro", vdd, eq_code,
+                           procedure.CENTRE_CODE, control)
     _, _, folder = spice.environment()
     vectors = spice.ascii_raw(folder / "noise.raw")
     frequency = vectors["frequency"]

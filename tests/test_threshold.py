@@ -38,10 +38,12 @@ def test_midway_between_weak_one_and_strong_zero():
     pattern = procedure.standard_pattern()
     levels = set_isolated(pattern, levels_for(pattern, 0.010, 0.110, 0.050), 0.010, 0.160)
     times, signal = held_signal(pattern, levels)
-    # 100 and 40 mV above dark, with 160 mV for 0.2 uA: midway is 70 mV, 87.5 nA
-    current, gap = procedure.threshold_current(times, signal, pattern, 10e-9)
-    assert current == pytest.approx(87.5e-9)
-    assert gap == pytest.approx(0.060)
+    # a weak one at 110 mV and a strong zero at 50 mV: threshold 80 mV, window 60 of 160 mV
+    window = procedure.window_levels(times, signal, pattern, 10e-9)
+    assert window.dark == pytest.approx(0.010)
+    assert window.pulse == pytest.approx(0.160)
+    assert window.threshold == pytest.approx(0.080)
+    assert window.percent == pytest.approx(37.5)
 
 
 def test_order_of_extremes_does_not_matter():
@@ -50,14 +52,24 @@ def test_order_of_extremes_does_not_matter():
     small = pattern.section("prbs_0u2")
     levels[small.first + int(np.nonzero(small.bits == 1)[0][-1])] = 0.100
     times, signal = held_signal(pattern, levels)
-    # the weaker one, 100 mV, wins wherever it stands: midway 75 mV of 200 mV for 0.2 uA
-    assert procedure.threshold_current(times, signal, pattern, 10e-9)[0] == pytest.approx(75e-9)
+    # the weaker one, 100 mV, wins wherever it stands
+    window = procedure.window_levels(times, signal, pattern, 10e-9)
+    assert window.lowest_one == pytest.approx(0.100)
+    assert window.threshold == pytest.approx(0.075)
 
 
-def test_overlapping_amplitudes_give_a_negative_gap():
+def test_overlapping_amplitudes_give_a_negative_window():
     pattern = procedure.standard_pattern()
     levels = set_isolated(pattern, levels_for(pattern, 0.0, 0.040, 0.060), 0.0, 0.200)
     times, signal = held_signal(pattern, levels)
-    current, gap = procedure.threshold_current(times, signal, pattern, 10e-9)
-    assert gap == pytest.approx(-0.020)
-    assert current == pytest.approx(50e-9)
+    window = procedure.window_levels(times, signal, pattern, 10e-9)
+    assert window.percent == pytest.approx(-10.0)
+    assert window.threshold == pytest.approx(0.050)
+
+
+def test_pulse_below_dark_fails():
+    pattern = procedure.standard_pattern()
+    levels = set_isolated(pattern, levels_for(pattern, 0.0, 0.110, 0.050), 0.0, -0.020)
+    times, signal = held_signal(pattern, levels)
+    with pytest.raises(procedure.TrimError, match="does not rise"):
+        procedure.window_levels(times, signal, pattern, 10e-9)

@@ -15,6 +15,9 @@ LIGHT_EDGE = 1e-9
 PD_RELEASE = 100e-9
 # pd held low, for operating points, AC and noise
 AWAKE = "dc 0"
+# photocurrent as the AC input, and dark with no AC input
+AC_LIGHT = "iph pd_in 0 dc 0 ac 1"
+NO_LIGHT = "iph pd_in 0 dc 0"
 # tighter tolerances, a second try for an operating point that fell back
 TIGHT = "\n.options abstol=1e-11 vntol=1e-5"
 
@@ -46,7 +49,7 @@ def light_pwl(bits, amplitudes, start):
     return "iph pd_in 0 dc 0 ac 1 pwl(" + text + ")"
 
 
-def circuit(vdd, eq_code, slice_code, light="iph pd_in 0 dc 0 ac 1", sample_delay=10e-9,
+def circuit(vdd, eq_code, slice_code, light=AC_LIGHT, sample_delay=10e-9,
             pd_wave=None, supply_wave=None):
     """Fixture netlist; the clock's rising edges fall on t = k * 20 ns + sample_delay."""
     delay = sample_delay % BIT_TIME

@@ -2,16 +2,20 @@
 # procedure.py                 production trim of one part
 # ============================================================================
 """Production trim: equalizer code from AC flatness, a confirming transient,
-then the slicing code from operating points with the input dark.
+then the slicing code in latch-input volts.
 
 One static slicing code must serve both 0.2 and 1 uA, so the threshold is
 placed midway between the lowest one at 0.2 uA and the highest zero at 1 uA
-that the confirming transient shows, not at half of one stated peak. The
-slicing search then applies that current as DC light, so the latch input
-crosses zero where the postamp is linear.
+that the confirming transient shows. The code is then found from operating
+points of the dark macro, which give the latch-input level of each code, and
+never from DC light, because the DC gain of the integrating front end is not
+its pulse gain. The latch's own offset is outside those levels, so it is taken
+with the latch in the loop: short clocked runs of the dark macro find the code
+at which dout flips, and the threshold is counted from there.
 
-Operating points and AC take the sequencer held in its final state, with the
-fast-charge leg off and the settle switch open, as in normal reception.
+Operating points, AC and the short clocked runs take the sequencer held in its
+final state, with the fast-charge leg off and the settle switch open, as in
+normal reception.
 """
 
 import dataclasses
@@ -25,7 +29,15 @@ OVERLOAD = 1e-6
 # the latch input must hold its side for this long after the clock edge
 APERTURE = 1e-9
 SLICE_ZERO = 48
-NOMINAL_LSB = 9e-9
+CENTRE_CODE = SLICE_ZERO + 11
+# codes between the two operating points that give the slope of the DAC
+SLOPE_SPAN = 8
+# codes read either side of a predicted one, and how far a search may walk
+READ_SIDE = 2
+WALK_LIMIT = 16
+# clock cycles of a dark decision run, and how many at its end are read
+DECISION_CYCLES = 8
+DECISIONS_READ = 4
 LATCH = "v(xrx.lat_p)-v(xrx.lat_n)"
 
 
@@ -39,18 +51,37 @@ class Trim:
     slice_code: int
     sample_delay: float
     zt_ohm: float
-    residual_na: float
     confirm_eye_pct: float
     flatness_db: list
-    threshold_na: float
-    threshold_gap_mv: float
+    threshold_mv: float
+    window_pct: float
+    flip_code: int
+    latch_offset_mv: float
+    residual_na: float
 
 
-def small_signal(name, title, vdd, eq_code, slice_code, control):
+@dataclasses.dataclass
+class Window:
+    """Latch-input levels of the confirming transient at the sampling instant."""
+    dark: float
+    pulse: float
+    lowest_one: float
+    highest_zero: float
+
+    @property
+    def threshold(self):
+        return (self.lowest_one + self.highest_zero) / 2
+
+    @property
+    def percent(self):
+        return 100.0 * (self.lowest_one - self.highest_zero) / self.pulse
+
+
+def small_signal(name, title, vdd, eq_code, slice_code, control, light=harness.AC_LIGHT):
     """Operating points, AC or noise of the awake macro, from a starting point at its own codes."""
-    body = harness.circuit(vdd, eq_code, slice_code, pd_wave=harness.AWAKE)
+    body = harness.circuit(vdd, eq_code, slice_code, light, pd_wave=harness.AWAKE)
     seeds = [body, body + harness.TIGHT,
-             harness.circuit(vdd, 0, SLICE_ZERO + 11, pd_wave=harness.AWAKE)]
+             harness.circuit(vdd, 0, CENTRE_CODE, pd_wave=harness.AWAKE)]
     return spice.seeded_run(name, title, seeds, body, "\n".join(control))
 
 
@@ -58,7 +89,7 @@ def alter_code(prefix, code, bits, vdd):
     return [f"alter v{prefix}{bit} dc = {vdd if (code >> bit) & 1 else 0:g}" for bit in range(bits)]
 
 
-def ac_sweep(vdd, slice_code=SLICE_ZERO + 11):
+def ac_sweep(vdd, slice_code=CENTRE_CODE):
     """Latch-input transimpedance of all 32 codes in one ngspice session."""
     control = []
     for code in range(32):
@@ -79,8 +110,20 @@ def ac_sweep(vdd, slice_code=SLICE_ZERO + 11):
     return frequency, np.array(rows)
 
 
-def slice_sweep(vdd, eq_code, codes, light=0.0):
-    """Latch-input voltage for each slicing code, by operating points, under a DC photocurrent.
+def equalizer_code(vdd):
+    """Code whose response is flattest where the pole-zero doublet lives; also its transimpedance."""
+    frequency, responses = ac_sweep(vdd)
+    ripple = equalizer.flatness_db(frequency, responses)
+    code = int(np.argmin(ripple))
+    return code, float(np.abs(responses[code][0])), [float(r) for r in ripple]
+
+
+# ----------------------------------------------------------------------------
+# Dark levels and decisions by slicing code
+# ----------------------------------------------------------------------------
+
+def dark_run(vdd, eq_code, code, sample_delay, clocked):
+    """Latch-input level of one slicing code in the dark, and dout's decisions if clocked.
 
     Each code gets its own run, because one session of operating points
     across the codes loses some of them to supply-ramp fallbacks at ss_cold.
@@ -88,48 +131,147 @@ def slice_sweep(vdd, eq_code, codes, light=0.0):
     it, then with tighter tolerances.
     """
     _, _, folder = spice.environment()
-    start = folder / "trim_slice_start.ic"
-    levels = []
-    for code in codes:
-        plain = harness.circuit(vdd, eq_code, code, f"iph pd_in 0 dc {light:.6g} ac 1", pd_wave=harness.AWAKE)
-        bodies = [plain]
-        if start.is_file():
-            bodies.append(plain + "\n" + "\n".join(spice.nodesets(start)))
-        bodies.append(plain + harness.TIGHT)
-        control = ["op", f"let d = {LATCH}", f'echo "slice {code} $&d"', f"wrnodev {start}"]
-        log = spice.first_clean("trim_slice", "production trim, slicing code by operating points", bodies,
-                                "\n".join(control))
-        rows = spice.echoed(log, "slice")
-        if str(code) not in rows:
-            raise TrimError(f"slicing sweep lost code {code}")
-        levels.append(rows[str(code)][0])
-    return np.array(levels)
+    start = folder / "trim_dark_start.ic"
+    plain = harness.circuit(vdd, eq_code, code, sample_delay=sample_delay, pd_wave=harness.AWAKE)
+    bodies = [plain]
+    if start.is_file():
+        bodies.append(plain + "\n" + "\n".join(spice.nodesets(start)))
+    bodies.append(plain + harness.TIGHT)
+    control = ["op", f"let d = {LATCH}", f'echo "dark {code} $&d"', f"wrnodev {start}"]
+    edges = harness.sample_times(0.0, DECISION_CYCLES, sample_delay)
+    reads = edges[-DECISIONS_READ:] + harness.BIT_TIME / 2
+    stop = reads[-1] + harness.BIT_TIME / 4
+    if clocked:
+        control += ["save v(dout)", f"tran 0.1n {stop:g}", "wrdata trim_decisions.txt v(dout)"]
+    log = spice.first_clean("trim_dark", "production trim, dark level of one slicing code", bodies,
+                            "\n".join(control))
+    rows = spice.echoed(log, "dark")
+    if str(code) not in rows:
+        raise TrimError(f"dark run lost code {code}")
+    level = rows[str(code)][0]
+    if not clocked:
+        return level, None
+    data = spice.table(folder / "trim_decisions.txt")
+    if reads[-1] > data[-1, 0]:
+        raise TrimError("decision run ended before its last read")
+    bits = eye.logic_levels(np.interp(reads, data[:, 0], data[:, 1]), vdd)
+    if np.any(bits < 0) or bits.min() != bits.max():
+        raise TrimError(f"dout undecided or changing in the dark at code {code}: {bits.tolist()}")
+    return level, int(bits[0])
 
 
-def search_slice(vdd, eq_code, light, centre):
-    """Code at which the latch input crosses zero under a DC photocurrent at the threshold.
+def placed_code(levels, wanted):
+    """Code whose dark level lies nearest the wanted one, read over every code near the crossing.
 
-    The sweep runs two codes a step over a window of 48 codes around the code
-    that the nominal LSB predicts, which spans several times the offset spread;
-    the postamp saturates further out. A crossing outside the window, or a
-    result on the DAC's end codes, is a failure.
+    levels maps each code read to its latch-input level, which falls as the
+    code rises. The wanted level must lie between the lowest and highest code
+    read, so that the pick is a crossing and not an end of the window; a step
+    back in the DAC between codes does not stop the search.
     """
-    low, high = max(centre - 24, 0), min(centre + 24, 255)
-    codes = sorted(set(range(low, high + 1, 2)) | {high})
-    levels = slice_sweep(vdd, eq_code, codes, light)
-    if np.any(np.diff(levels) > 0):
+    if len(levels) < 2:
+        raise TrimError("too few codes read")
+    codes = sorted(levels)
+    values = np.array([levels[code] for code in codes])
+    if not np.all(np.isfinite(values)):
+        raise TrimError("a dark level is not finite")
+    if codes != list(range(codes[0], codes[-1] + 1)):
+        raise TrimError("codes near the crossing were skipped")
+    if values[-1] >= values[0]:
         raise TrimError("latch input does not fall with the slicing code")
-    if not levels[-1] < 0 < levels[0]:
-        raise TrimError(f"threshold outside codes {codes[0]} to {codes[-1]}")
-    best = int(np.argmin(np.abs(levels)))
-    fine = [code for code in (codes[best] - 1, codes[best] + 1) if 0 <= code <= 255]
-    candidates = [codes[best]] + fine
-    values = [levels[best]] + list(slice_sweep(vdd, eq_code, fine, light))
-    pick = int(np.argmin(np.abs(values)))
-    code = candidates[pick]
+    if not values[-1] <= wanted <= values[0]:
+        raise TrimError(f"wanted level {wanted * 1e3:.1f} mV outside codes {codes[0]} to {codes[-1]}")
+    code = codes[int(np.argmin(np.abs(values - wanted)))]
     if code in (0, 255):
         raise TrimError(f"slicing search ended on code {code}")
-    return code, float(values[pick])
+    return code
+
+
+def flip_code(decisions):
+    """Lowest code at which dout reads 0 in the dark, next to a code at which it reads 1.
+
+    decisions maps each code run to dout; ones at low codes and zeros at high
+    codes are expected, and the flip must be inside the codes run.
+    """
+    codes = sorted(decisions)
+    for low, high in zip(codes, codes[1:]):
+        if high != low + 1:
+            raise TrimError("codes near the flip were skipped")
+        if decisions[low] == 1 and decisions[high] == 0:
+            if high in (0, 255):
+                raise TrimError(f"latch flips at code {high}")
+            return high
+    raise TrimError(f"dout does not flip from 1 to 0 over codes {codes[0]} to {codes[-1]}")
+
+
+def walk(read, start, limit=WALK_LIMIT):
+    """Run codes outward from start until read(codes) says the crossing is inside them."""
+    low = high = start
+    while True:
+        verdict = read(low, high)
+        if verdict == 0:
+            return low, high
+        if high - low > limit:
+            raise TrimError(f"no crossing within codes {low} to {high}")
+        if verdict < 0:
+            low -= 1
+        else:
+            high += 1
+        if low < 0 or high > 255:
+            raise TrimError("search ran past the DAC's end codes")
+
+
+def slicing_code(vdd, eq_code, sample_delay, window):
+    """Slicing code that puts the decision at the window's midpoint, latch offset included.
+
+    Two dark levels give the DAC's slope at the latch input. The flip of dout
+    in the dark gives the latch's offset as a level, and the code is the one
+    whose level lies below the centre code's by the threshold, offset added.
+    """
+    levels, decisions = {}, {}
+
+    def dark(code, clocked=False):
+        if code not in levels or (clocked and code not in decisions):
+            level, bit = dark_run(vdd, eq_code, code, sample_delay, clocked)
+            levels[code] = level
+            if clocked:
+                decisions[code] = bit
+        return levels[code]
+
+    centre = dark(CENTRE_CODE)
+    slope = (dark(CENTRE_CODE + SLOPE_SPAN) - centre) / SLOPE_SPAN
+    if slope >= 0:
+        raise TrimError("latch input does not fall with the slicing code")
+
+    # latch in the loop, dark
+    def read_flip(low, high):
+        for code in range(low, high + 1):
+            dark(code, clocked=True)
+        bits = [decisions[code] for code in range(low, high + 1)]
+        if bits[0] == 0:
+            return -1
+        return 0 if bits[-1] == 0 else 1
+
+    zero = int(np.clip(CENTRE_CODE + round(-centre / slope), 1, 254))
+    low, high = walk(read_flip, zero)
+    flip = flip_code({code: decisions[code] for code in range(low, high + 1)})
+    offset = (levels[flip - 1] + levels[flip]) / 2
+
+    # threshold counted from the flip
+    wanted = centre - window.threshold + offset
+
+    def read_levels(low, high):
+        values = [dark(code) for code in range(low, high + 1)]
+        if values[0] < wanted:
+            return -1
+        return 0 if values[-1] <= wanted else 1
+
+    guess = int(np.clip(CENTRE_CODE + round((wanted - centre) / slope), READ_SIDE, 255 - READ_SIDE))
+    for code in range(guess - READ_SIDE, guess + READ_SIDE + 1):
+        dark(code)
+    low, high = walk(read_levels, guess)
+    low, high = min(low, guess - READ_SIDE), max(high, guess + READ_SIDE)
+    code = placed_code({c: levels[c] for c in range(low, high + 1)}, wanted)
+    return code, flip, offset, levels[code] - wanted
 
 
 def pick_delay(times, signal, sections, candidates, aperture=APERTURE):
@@ -152,8 +294,8 @@ def pick_delay(times, signal, sections, candidates, aperture=APERTURE):
     return best[0]
 
 
-def standard_pattern():
-    """Isolated pulses and PRBS7 at 0.2 and 1 uA after the wake-up."""
+def standard_pattern(data_start=2.2e-6):
+    """Isolated pulses and PRBS7 at 0.2 and 1 uA."""
     prbs = list(eye.prbs7(127))
     quiet = [0] * 24
     return Pattern([
@@ -164,39 +306,41 @@ def standard_pattern():
         ("iso_1u", [1] + quiet, OVERLOAD),
         ("prbs_1u", prbs, OVERLOAD),
         ("tail", [0] * 4, 0.0),
-    ])
+    ], data_start)
 
 
-def threshold_current(times, signal, pattern, delay, aperture=APERTURE):
-    """Input current midway between the highest zero at 1 uA and the lowest one at 0.2 uA.
+def window_levels(times, signal, pattern, delay, aperture=APERTURE):
+    """Dark level, 0.2 uA pulse, lowest one at 0.2 uA and highest zero at 1 uA.
 
-    Each level is taken over the latch's aperture and scaled to current by the
-    isolated pulse at 0.2 uA, where the chain is still linear. Returns the
-    current and the gap between the two levels at the latch input.
+    The two extremes are taken over the latch's aperture; a highest zero above
+    the lowest one gives a negative window, for which the midpoint is still
+    the least bad threshold.
     """
     dark, peak = pattern.isolated(times, signal, "iso_0u2", delay)
-    pulse = peak - dark
-    if pulse <= 0:
+    if peak <= dark:
         raise TrimError("the isolated pulse at 0.2 uA does not rise above the dark level")
     small, large = pattern.section("prbs_0u2"), pattern.section("prbs_1u")
     lowest_one, highest_zero = np.inf, -np.inf
     for shift in (0.0, aperture / 2, aperture):
         values = np.interp(harness.sample_times(small.start, small.bits.size, delay + shift), times, signal)
-        lowest_one = min(lowest_one, values[small.bits == 1].min() - dark)
+        lowest_one = min(lowest_one, values[small.bits == 1].min())
         values = np.interp(harness.sample_times(large.start, large.bits.size, delay + shift), times, signal)
-        highest_zero = max(highest_zero, values[large.bits == 0].max() - dark)
-    # a negative gap means that no threshold serves both; the midpoint is still the least bad
-    return SENSITIVITY * (lowest_one + highest_zero) / 2 / pulse, float(lowest_one - highest_zero)
+        highest_zero = max(highest_zero, values[large.bits == 0].max())
+    return Window(float(dark), float(peak - dark), float(lowest_one), float(highest_zero))
+
+
+# the confirming transient starts awake, from the operating point
+CONFIRM_START = 0.3e-6
 
 
 def confirm(vdd, eq_code, slice_code):
     """One transient of the standard pattern: the eye at the stated peak must be open.
 
     Returns the sampling delay that suits both amplitudes, the eye at 0.2 uA
-    and the threshold current that serves both amplitudes.
+    and the levels that place the threshold.
     """
-    pattern = standard_pattern()
-    times, signal, _ = pattern.simulate("trim_confirm", vdd, eq_code, slice_code, 10e-9)
+    pattern = standard_pattern(CONFIRM_START)
+    times, signal, _, _ = pattern.simulate("trim_confirm", vdd, eq_code, slice_code, 10e-9, held=True)
     sections = []
     for name in ("0u2", "1u"):
         baseline, peak = pattern.isolated(times, signal, "iso_" + name, 10e-9)
@@ -206,22 +350,17 @@ def confirm(vdd, eq_code, slice_code):
     opening = pattern.eye(times, signal, "iso_0u2", "prbs_0u2", delay)
     if opening <= 0:
         raise TrimError(f"confirming transient: eye closed ({opening:.1f}%) at code {eq_code}")
-    return delay, opening, threshold_current(times, signal, pattern, delay)
+    return delay, opening, window_levels(times, signal, pattern, delay)
 
 
 def production_trim(vdd):
     """Equalizer code, sampling delay and one slicing code that serves 0.2 and 1 uA."""
-    frequency, responses = ac_sweep(vdd)
-    ripple = equalizer.flatness_db(frequency, responses)
-    eq_code = int(np.argmin(ripple))
-    zt = float(np.abs(responses[eq_code][0]))
-    centre = SLICE_ZERO + round(SENSITIVITY / 2 / NOMINAL_LSB)
-    delay, opening, (threshold, gap) = confirm(vdd, eq_code, centre)
-    slice_code, level = search_slice(vdd, eq_code, threshold, centre + round((threshold - SENSITIVITY / 2)
-                                                                            / NOMINAL_LSB))
-    residual = level / zt * 1e9
-    return Trim(eq_code, slice_code, delay, zt, residual, opening, [float(r) for r in ripple], threshold * 1e9,
-                gap * 1e3)
+    eq_code, zt, ripple = equalizer_code(vdd)
+    delay, opening, window = confirm(vdd, eq_code, CENTRE_CODE)
+    code, flip, offset, error = slicing_code(vdd, eq_code, delay, window)
+    residual = error / window.pulse * SENSITIVITY
+    return Trim(eq_code, code, delay, zt, opening, ripple, window.threshold * 1e3, window.percent, flip,
+                offset * 1e3, residual * 1e9)
 
 
 # ----------------------------------------------------------------------------
@@ -262,18 +401,33 @@ class Pattern:
     def light(self, start=None):
         return harness.light_pwl(self.bits, self.amplitudes, self.data_start if start is None else start)
 
-    def simulate(self, name, vdd, eq_code, slice_code, sample_delay, extra=(), light=None, **fixture):
-        """Transient of the whole pattern; returns time, latch input and dout."""
+    def simulate(self, name, vdd, eq_code, slice_code, sample_delay, extra=(), light=None, held=False,
+                 **fixture):
+        """Transient of the whole pattern; returns time, latch input, dout and the extra vectors by name.
+
+        held starts the macro awake from its operating point, with the
+        sequencer in its final state, and skips the wake-up.
+        """
+        if held:
+            fixture["pd_wave"] = harness.AWAKE
         body = harness.circuit(vdd, eq_code, slice_code, light or self.light(), sample_delay, **fixture)
-        control = ["save v(xrx.lat_p) v(xrx.lat_n) v(dout) v(ready)" + "".join(" " + e for e in extra),
-                   f"tran 0.2n {self.stop:.6g} 0 0.5n",
-                   f"let latch = {LATCH}",
-                   "let out = v(dout)",
-                   "wrdata transient.txt latch out" + "".join(" " + e for e in extra)]
-        spice.run(name, spice.deck(f"{name}, PRBS7 transient", body, "\n".join(control)), minutes=30)
+        control = "\n".join([
+            "save v(xrx.lat_p) v(xrx.lat_n) v(dout) v(ready)" + "".join(" " + e for e in extra),
+            f"tran 0.2n {self.stop:.6g} 0 0.5n",
+            f"let latch = {LATCH}",
+            "let out = v(dout)",
+            "wrdata transient.txt latch out" + "".join(" " + e for e in extra)])
+        title = f"{name}, PRBS7 transient"
+        if held:
+            spice.seeded_run(name, title, [body, body + harness.TIGHT], body, control, minutes=30)
+        else:
+            spice.run(name, spice.deck(title, body, control), minutes=30)
         _, _, folder = spice.environment()
         data = spice.table(folder / "transient.txt")
-        return data[:, 0], data[:, 1], data[:, 3]
+        if data.shape[1] != 2 * (2 + len(extra)):
+            raise spice.SimulationError("transient.txt is garbled")
+        extras = {name: data[:, 5 + 2 * k] for k, name in enumerate(extra)}
+        return data[:, 0], data[:, 1], data[:, 3], extras
 
     def isolated(self, times, signal, name, delay):
         """Dark level one bit before an isolated one, and the one itself, at the sampling delay."""

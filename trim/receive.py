@@ -22,7 +22,7 @@ class Reception:
 def receive(name, vdd, trim):
     """One transient: the eye at the latch input and dout against the pattern."""
     sent = procedure.standard_pattern()
-    times, latch, dout = sent.simulate(name, vdd, trim.eq_code, trim.slice_code, trim.sample_delay)
+    times, latch, dout, _ = sent.simulate(name, vdd, trim.eq_code, trim.slice_code, trim.sample_delay)
     delay = trim.sample_delay
     eye_small = sent.eye(times, latch, "iso_0u2", "prbs_0u2", delay)
     eye_large = sent.eye(times, latch, "iso_1u", "prbs_1u", delay)

@@ -99,61 +99,61 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=C1 W=21.53 L=21.53 MF=1 mode
 C {lab_pin.sym} 800 370 0 0 {name=l55 lab=eq_out}
 C {lab_pin.sym} 800 430 0 0 {name=l56 lab=pre_out}
 T {0.94 pF puts code 14 near tau_in; bottom plate on pre_out} 810 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 400 0 0 {name=R1B W=1 L=80.29 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 400 0 0 {name=R1B W=1 L=69.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 370 0 0 {name=l57 lab=pre_out}
 C {lab_pin.sym} 1000 430 0 0 {name=l58 lab=n4}
 C {lab_pin.sym} 980 400 0 0 {name=l59 lab=vss}
-T {26.5k, code 0 below 70% at ss} 1010 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 400 0 0 {name=R1S4 W=1 L=95.62 model=res_high_po spiceprefix=X mult=1}
+T {23.1k, code 0 near 60% at ss_cold} 1010 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 400 0 0 {name=R1S4 W=1 L=104.58 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 370 0 0 {name=l60 lab=n4}
 C {lab_pin.sym} 1200 430 0 0 {name=l61 lab=n3}
 C {lab_pin.sym} 1180 400 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=S4 L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=S4 L=0.15 W=0.7 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l63 lab=n4}
 C {lab_pin.sym} 1180 600 0 0 {name=l64 lab=eqb4}
 C {lab_pin.sym} 1220 630 0 0 {name=l65 lab=n3}
 C {lab_pin.sym} 1220 600 0 0 {name=l66 lab=vss}
-T {16 LSB of 1.97k} 1210 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 400 0 0 {name=R1S3 W=1 L=47.23 model=res_high_po spiceprefix=X mult=1}
+T {16 LSB of 2.15k} 1210 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 400 0 0 {name=R1S3 W=1 L=51.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 370 0 0 {name=l67 lab=n3}
 C {lab_pin.sym} 1400 430 0 0 {name=l68 lab=n2}
 C {lab_pin.sym} 1380 400 0 0 {name=l69 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 600 0 0 {name=S3 L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 600 0 0 {name=S3 L=0.15 W=1 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 570 0 0 {name=l70 lab=n3}
 C {lab_pin.sym} 1380 600 0 0 {name=l71 lab=eqb3}
 C {lab_pin.sym} 1420 630 0 0 {name=l72 lab=n2}
 C {lab_pin.sym} 1420 600 0 0 {name=l73 lab=vss}
 T {8 LSB} 1410 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 400 0 0 {name=R1S2 W=1 L=23.03 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 400 0 0 {name=R1S2 W=1 L=25.27 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 370 0 0 {name=l74 lab=n2}
 C {lab_pin.sym} 1600 430 0 0 {name=l75 lab=n1}
 C {lab_pin.sym} 1580 400 0 0 {name=l76 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=S2 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 600 0 0 {name=S2 L=0.15 W=2 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 0 {name=l77 lab=n2}
 C {lab_pin.sym} 1580 600 0 0 {name=l78 lab=eqb2}
 C {lab_pin.sym} 1620 630 0 0 {name=l79 lab=n1}
 C {lab_pin.sym} 1620 600 0 0 {name=l80 lab=vss}
 T {4 LSB} 1610 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 400 0 0 {name=R1S1 W=1 L=10.93 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 400 0 0 {name=R1S1 W=1 L=12.05 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 370 0 0 {name=l81 lab=n1}
 C {lab_pin.sym} 1800 430 0 0 {name=l82 lab=n0}
 C {lab_pin.sym} 1780 400 0 0 {name=l83 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=S1 L=0.15 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 600 0 0 {name=S1 L=0.15 W=4 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 570 0 0 {name=l84 lab=n1}
 C {lab_pin.sym} 1780 600 0 0 {name=l85 lab=eqb1}
 C {lab_pin.sym} 1820 630 0 0 {name=l86 lab=n0}
 C {lab_pin.sym} 1820 600 0 0 {name=l87 lab=vss}
 T {2 LSB} 1810 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 400 0 0 {name=R1S0 W=1 L=4.88 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 400 0 0 {name=R1S0 W=1 L=5.44 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 370 0 0 {name=l88 lab=n0}
 C {lab_pin.sym} 2000 430 0 0 {name=l89 lab=eq_out}
 C {lab_pin.sym} 1980 400 0 0 {name=l90 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=S0 L=0.15 W=8 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 600 0 0 {name=S0 L=0.15 W=8 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 0 {name=l91 lab=n0}
 C {lab_pin.sym} 1980 600 0 0 {name=l92 lab=eqb0}
 C {lab_pin.sym} 2020 630 0 0 {name=l93 lab=eq_out}
 C {lab_pin.sym} 2020 600 0 0 {name=l94 lab=vss}
-T {1 LSB; switch Ron near 5% of its segment} 2010 450 0 0 0.2 0.2 {}
+T {1 LSB; lvt switches, whose overdrive holds with their sources up to 0.6 V; S3 and S4 trimmed wide of the binary rule to keep the carries monotonic} 2010 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2200 400 0 0 {name=R2 W=1 L=9.284 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 370 0 0 {name=l95 lab=eq_out}
 C {lab_pin.sym} 2200 430 0 0 {name=l96 lab=vss}
@@ -186,51 +186,51 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1000 0 0 {name=C1R W=21.53 L=21.53 MF=1 mo
 C {lab_pin.sym} 800 970 0 0 {name=l112 lab=eq_rep}
 C {lab_pin.sym} 800 1030 0 0 {name=l113 lab=rep_pre}
 T {same network as main} 810 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 1000 0 0 {name=R1BR W=1 L=80.29 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 1000 0 0 {name=R1BR W=1 L=69.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 970 0 0 {name=l114 lab=rep_pre}
 C {lab_pin.sym} 1000 1030 0 0 {name=l115 lab=n4r}
 C {lab_pin.sym} 980 1000 0 0 {name=l116 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 1000 0 0 {name=R1S4R W=1 L=95.62 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 1000 0 0 {name=R1S4R W=1 L=104.58 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 970 0 0 {name=l117 lab=n4r}
 C {lab_pin.sym} 1200 1030 0 0 {name=l118 lab=n3r}
 C {lab_pin.sym} 1180 1000 0 0 {name=l119 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=S4R L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=S4R L=0.15 W=0.7 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l120 lab=n4r}
 C {lab_pin.sym} 1180 1200 0 0 {name=l121 lab=eqb4}
 C {lab_pin.sym} 1220 1230 0 0 {name=l122 lab=n3r}
 C {lab_pin.sym} 1220 1200 0 0 {name=l123 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1400 1000 0 0 {name=R1S3R W=1 L=47.23 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 1000 0 0 {name=R1S3R W=1 L=51.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 970 0 0 {name=l124 lab=n3r}
 C {lab_pin.sym} 1400 1030 0 0 {name=l125 lab=n2r}
 C {lab_pin.sym} 1380 1000 0 0 {name=l126 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=S3R L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1200 0 0 {name=S3R L=0.15 W=1 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 1170 0 0 {name=l127 lab=n3r}
 C {lab_pin.sym} 1380 1200 0 0 {name=l128 lab=eqb3}
 C {lab_pin.sym} 1420 1230 0 0 {name=l129 lab=n2r}
 C {lab_pin.sym} 1420 1200 0 0 {name=l130 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=R1S2R W=1 L=23.03 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=R1S2R W=1 L=25.27 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 970 0 0 {name=l131 lab=n2r}
 C {lab_pin.sym} 1600 1030 0 0 {name=l132 lab=n1r}
 C {lab_pin.sym} 1580 1000 0 0 {name=l133 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=S2R L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1200 0 0 {name=S2R L=0.15 W=2 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 0 {name=l134 lab=n2r}
 C {lab_pin.sym} 1580 1200 0 0 {name=l135 lab=eqb2}
 C {lab_pin.sym} 1620 1230 0 0 {name=l136 lab=n1r}
 C {lab_pin.sym} 1620 1200 0 0 {name=l137 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1800 1000 0 0 {name=R1S1R W=1 L=10.93 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 1000 0 0 {name=R1S1R W=1 L=12.05 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 970 0 0 {name=l138 lab=n1r}
 C {lab_pin.sym} 1800 1030 0 0 {name=l139 lab=n0r}
 C {lab_pin.sym} 1780 1000 0 0 {name=l140 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=S1R L=0.15 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1200 0 0 {name=S1R L=0.15 W=4 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 1170 0 0 {name=l141 lab=n1r}
 C {lab_pin.sym} 1780 1200 0 0 {name=l142 lab=eqb1}
 C {lab_pin.sym} 1820 1230 0 0 {name=l143 lab=n0r}
 C {lab_pin.sym} 1820 1200 0 0 {name=l144 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2000 1000 0 0 {name=R1S0R W=1 L=4.88 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 1000 0 0 {name=R1S0R W=1 L=5.44 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 970 0 0 {name=l145 lab=n0r}
 C {lab_pin.sym} 2000 1030 0 0 {name=l146 lab=eq_rep}
 C {lab_pin.sym} 1980 1000 0 0 {name=l147 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=S0R L=0.15 W=8 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1200 0 0 {name=S0R L=0.15 W=8 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 0 {name=l148 lab=n0r}
 C {lab_pin.sym} 1980 1200 0 0 {name=l149 lab=eqb0}
 C {lab_pin.sym} 2020 1230 0 0 {name=l150 lab=eq_rep}

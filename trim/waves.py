@@ -1,0 +1,21 @@
+# ============================================================================
+# waves.py                     edges of sampled waveforms
+# ============================================================================
+
+import numpy as np
+
+
+def falling_edge(times, wave, level, after=0.0):
+    """First time after a given one at which a wave falls through a level, or None."""
+    times = np.asarray(times, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if times.shape != wave.shape or times.size < 2 or not np.all(np.isfinite(wave)):
+        raise ValueError("wave is missing, garbled or not finite")
+    if np.any(np.diff(times) < 0):
+        raise ValueError("times must not fall")
+    above = wave >= level
+    crossings = np.nonzero(above[:-1] & ~above[1:] & (times[1:] > after))[0]
+    if crossings.size == 0:
+        return None
+    k = crossings[0]
+    return float(np.interp(level, [wave[k + 1], wave[k]], [times[k + 1], times[k]]))
