@@ -50,8 +50,8 @@ def light_pwl(bits, amplitudes, start):
 
 
 def circuit(vdd, eq_code, slice_code, light=AC_LIGHT, sample_delay=10e-9,
-            pd_wave=None, supply_wave=None):
-    """Fixture netlist; the clock's rising edges fall on t = k * 20 ns + sample_delay."""
+            pd_wave=None, supply_wave=None, clock=True):
+    """Fixture netlist; the clock's rising edges fall on t = k * 20 ns + sample_delay, or it is held low."""
     delay = sample_delay % BIT_TIME
     high = BIT_TIME / 2 - EDGE
     supply = supply_wave or f"dc {vdd:g}"
@@ -68,7 +68,8 @@ def circuit(vdd, eq_code, slice_code, light=AC_LIGHT, sample_delay=10e-9,
         light,
         "",
         "* clock and power-down through their source impedance",
-        f"vclk clk_pin 0 pulse(0 {vdd:g} {delay:.6g} {EDGE:g} {EDGE:g} {high:.6g} {BIT_TIME:g})",
+        f"vclk clk_pin 0 pulse(0 {vdd:g} {delay:.6g} {EDGE:g} {EDGE:g} {high:.6g} {BIT_TIME:g})" if clock
+        else "vclk clk_pin 0 dc 0",
         "rclk clk_pin clk 100",
         f"vpd pd_pin 0 {pd_source}",
         "rpd pd_pin pd 1k",

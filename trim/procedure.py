@@ -337,10 +337,13 @@ def confirm(vdd, eq_code, slice_code):
     """One transient of the standard pattern: the eye at the stated peak must be open.
 
     Returns the sampling delay that suits both amplitudes, the eye at 0.2 uA
-    and the levels that place the threshold.
+    and the levels that place the threshold. The clock is held low, because
+    the latch's kickback would otherwise stand in the latch-input levels at
+    every candidate delay but the one it was clocked at.
     """
     pattern = standard_pattern(CONFIRM_START)
-    times, signal, _, _ = pattern.simulate("trim_confirm", vdd, eq_code, slice_code, 10e-9, held=True)
+    times, signal, _, _ = pattern.simulate("trim_confirm", vdd, eq_code, slice_code, 10e-9, held=True,
+                                           clock=False)
     sections = []
     for name in ("0u2", "1u"):
         baseline, peak = pattern.isolated(times, signal, "iso_" + name, 10e-9)
