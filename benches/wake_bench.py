@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from trim import eye, harness, procedure, spice, waves as edges  # noqa: E402
+from trim import eye, harness, procedure, spice, waves  # noqa: E402
 
 AMPLITUDE = 0.2e-6
 SETTLED_BITS = 40
@@ -23,43 +23,47 @@ def first_good_bit(received, sent):
     return first if received.size - first >= SETTLED_BITS else None
 
 
-def final_ref(vdd, trim):
-    """ref of the awake macro in the dark at its own codes, the level it settles to."""
-    control = ["op", "let level = v(xrx.ref)", 'echo "final ref $&level"']
-    log = procedure.small_signal("wake_final", "wake bench, settled reference", vdd, trim.eq_code,
-                                 trim.slice_code, control, light=harness.NO_LIGHT)
-    return spice.echoed(log, "final")["ref"][0]
-
-
 def wake_run(name, vdd, trim, stop, **fixture):
-    """Light runs from t = 0, through power-down; returns the time of the first good bit, its margin and the waves."""
+    """Light runs from t = 0, through power-down; returns the time of the first good bit, its margin and the traces."""
     bits = np.tile(eye.prbs7(127), 3)[: int(stop / harness.BIT_TIME)]
     light = harness.light_pwl(bits, np.full(bits.size, AMPLITUDE), 0.0)
     sent = procedure.Pattern([("all", bits, AMPLITUDE)], data_start=0.0)
-    times, latch, dout, waves = sent.simulate(name, vdd, trim.eq_code, trim.slice_code, trim.sample_delay,
+    times, latch, dout, traces = sent.simulate(name, vdd, trim.eq_code, trim.slice_code, trim.sample_delay,
                                               extra=EXTRA, light=light, **fixture)
-    waves["time"] = times
+    traces["time"] = times
     decisions = harness.sample_times(0.0, bits.size, trim.sample_delay)
     reads = decisions + harness.BIT_TIME / 2
     keep = reads < times[-1]
     received = eye.logic_levels(np.interp(reads[keep], times, dout), vdd)
     first = first_good_bit(received, bits[keep])
     if first is None:
-        return None, None, waves
+        return None, None, traces
     # margin of the latch input over the correct run, an analog figure beside the time
     settled = slice(first, int(keep.sum()))
     margin = eye.eye_margin(np.interp(decisions[keep][settled], times, latch), bits[keep][settled])
-    return float(reads[first]), margin, waves
+    return float(reads[first]), margin, traces
 
 
-def reference_error(vdd, trim, release, waves):
-    """ref's distance from its settled level when settle falls, and settle's hold after fast."""
-    times = waves["time"]
-    fast_low = edges.falling_edge(times, waves["v(xrx.fast)"], vdd / 2, release)
-    settle_low = edges.falling_edge(times, waves["v(xrx.settle)"], vdd / 2, release)
+def reference_error(vdd, release, traces):
+    """ref's distance from its settled level when settle falls, and settle's hold after fast.
+
+    ref ripples with the pattern and sits a little away from its dark
+    operating point while the macro receives, so both levels are means over
+    whole clock cycles of the same run: the first five cycles after settle
+    falls, which hold the settle switch's charge injection, and the last 25
+    cycles of the run.
+    """
+    times = traces["time"]
+    fast_low = waves.falling_edge(times, traces["v(xrx.fast)"], vdd / 2, release)
+    settle_low = waves.falling_edge(times, traces["v(xrx.settle)"], vdd / 2, release)
     if fast_low is None or settle_low is None:
         raise ValueError("fast or settle never fell in the wake run")
-    error = float(np.interp(settle_low, times, waves["v(xrx.ref)"])) - final_ref(vdd, trim)
+    ref = traces["v(xrx.ref)"]
+    before = waves.mean_over(times, ref, settle_low, settle_low + 5 * harness.BIT_TIME)
+    final = waves.mean_over(times, ref, times[-1] - 25 * harness.BIT_TIME, times[-1])
+    if times[-1] - settle_low < 1e-6:
+        raise ValueError("the wake run ends less than 1 us after settle falls")
+    error = before - final
     print(f"fast fell at {(fast_low - release) * 1e9:.0f} ns and settle at {(settle_low - release) * 1e9:.0f} ns "
           "after release")
     print(f"settle_hold_ns = {(settle_low - fast_low) * 1e9:.1f}")
@@ -72,8 +76,8 @@ def main():
     print(f"trim: eq code {trim.eq_code}, slice code {trim.slice_code}")
     release = harness.PD_RELEASE
     stop = release + 3.4e-6
-    good, margin, waves = wake_run("wake", vdd, trim, stop)
-    reference_error(vdd, trim, release, waves)
+    good, margin, traces = wake_run("wake", vdd, trim, stop)
+    reference_error(vdd, release, traces)
     if good is None:
         # the run's length is then a lower bound, and it fails the row as it should
         print("bits were still wrong at the end of the run: wake_us is a lower bound")

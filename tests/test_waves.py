@@ -41,3 +41,21 @@ def test_garbled_wave_fails():
         waves.falling_edge(TIMES, wave, 0.9)
     with pytest.raises(ValueError):
         waves.falling_edge(TIMES[:-1], pulse(1e-6, 3e-6), 0.9)
+
+
+def test_mean_of_a_square_wave_over_whole_cycles():
+    square = np.where((TIMES // 1e-6) % 2 == 0, 1.0, 0.0)
+    assert waves.mean_over(TIMES, square, 2e-6, 6e-6) == pytest.approx(0.5, abs=1e-3)
+    assert waves.mean_over(TIMES, square, 2e-6, 3e-6) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_mean_of_a_ramp_on_an_uneven_grid():
+    times = np.sort(np.concatenate([TIMES, [1.2345e-6, 7.777e-6]]))
+    assert waves.mean_over(times, times * 1e6, 1e-6, 3e-6) == pytest.approx(2.0)
+
+
+def test_mean_outside_the_wave_fails():
+    with pytest.raises(ValueError, match="outside"):
+        waves.mean_over(TIMES, TIMES, 9e-6, 11e-6)
+    with pytest.raises(ValueError, match="outside"):
+        waves.mean_over(TIMES, TIMES, 3e-6, 2e-6)

@@ -19,3 +19,17 @@ def falling_edge(times, wave, level, after=0.0):
         return None
     k = crossings[0]
     return float(np.interp(level, [wave[k + 1], wave[k]], [times[k + 1], times[k]]))
+
+
+def mean_over(times, wave, start, stop):
+    """Time average of a wave from start to stop, by the trapezoid rule on its own points."""
+    times = np.asarray(times, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if times.shape != wave.shape or not np.all(np.isfinite(wave)):
+        raise ValueError("wave is missing, garbled or not finite")
+    if not times[0] <= start < stop <= times[-1]:
+        raise ValueError("averaging window outside the wave")
+    inside = (times > start) & (times < stop)
+    grid = np.concatenate([[start], times[inside], [stop]])
+    values = np.interp(grid, times, wave)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (stop - start))

@@ -16,12 +16,12 @@ C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=eq_rep}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=ref}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
 T {65k, corner near 110 kHz with 20 pF} 10 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MS L=0.15 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MS L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l4 lab=eq_rep}
 C {lab_pin.sym} 180 0 0 0 {name=l5 lab=settle}
 C {lab_pin.sym} 220 30 0 0 {name=l6 lab=ref}
 C {lab_pin.sym} 220 0 0 0 {name=l7 lab=vss}
-T {settle bypass, 150 ohm at 40 mV} 210 50 0 0 0.2 0.2 {}
+T {settle bypass, about 600 ohm at 40 mV; W=1 keeps its charge injection into 20 pF under 50 uV} 210 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CF1 W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l8 lab=ref}
 C {lab_pin.sym} 400 30 0 0 {name=l9 lab=vss}
