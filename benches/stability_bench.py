@@ -18,6 +18,7 @@ EQ_CODE = 16
 # loop, block, device whose gate is the break point, its instance path in the macro
 LOOPS = [
     ("vb_in regulator", "bias", "XMB", "xrx.xbias"),
+    ("slicing DAC reference loop", "slice_dac", "XMPASS", "xrx.xdac"),
 ]
 
 

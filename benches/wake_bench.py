@@ -49,8 +49,8 @@ def reference_error(vdd, release, traces):
 
     ref ripples with the pattern and sits a little away from its dark
     operating point while the macro receives, so both levels are means over
-    whole clock cycles of the same run: the first five cycles after settle
-    falls, which hold the settle switch's charge injection, and the last 25
+    whole clock cycles of the same run: the first ten cycles after settle
+    falls, which hold the settle switch's charge injection, and the last 50
     cycles of the run.
     """
     times = traces["time"]
@@ -59,10 +59,10 @@ def reference_error(vdd, release, traces):
     if fast_low is None or settle_low is None:
         raise ValueError("fast or settle never fell in the wake run")
     ref = traces["v(xrx.ref)"]
-    before = waves.mean_over(times, ref, settle_low, settle_low + 5 * harness.BIT_TIME)
-    final = waves.mean_over(times, ref, times[-1] - 25 * harness.BIT_TIME, times[-1])
-    if times[-1] - settle_low < 1e-6:
-        raise ValueError("the wake run ends less than 1 us after settle falls")
+    before = waves.mean_over(times, ref, settle_low, settle_low + 10 * harness.BIT_TIME)
+    final = waves.mean_over(times, ref, times[-1] - 50 * harness.BIT_TIME, times[-1])
+    if times[-1] - settle_low < 1.5e-6:
+        raise ValueError("the wake run ends less than 1.5 us after settle falls")
     error = before - final
     print(f"fast fell at {(fast_low - release) * 1e9:.0f} ns and settle at {(settle_low - release) * 1e9:.0f} ns "
           "after release")

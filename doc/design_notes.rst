@@ -151,6 +151,15 @@ A transient that raised pd again at 6 us stopped with a time reversal in
 Icarus's VPI shim. The supply bench now takes power-down from a separate
 transient held in power-down from the start.
 
+2.6 Sign-off run time
+---------------------
+
+A whole sign-off run took 33 minutes of simulation on eight cores, against
+the 30 minutes that CI aims at. Every trimmed run simulates two 9 us
+transients of the macro (the confirming one and its own), about four minutes
+each at one corner, and the function and wake rows take fifteen such runs
+with their mismatch samples.
+
 3. Blocks from the first cut
 ============================
 
@@ -184,11 +193,116 @@ figures, so the counter's clock passes a latch-based gate on pd. A reset
 held from power-up was then never seen in Icarus until the reset term was
 written as always_comb, which runs once at time zero.
 
-2.6 Sign-off run time
----------------------
+4. Corners and mismatch
+=======================
 
-A whole sign-off run took 33 minutes of simulation on eight cores, against
-the 30 minutes that CI aims at. Every trimmed run simulates two 9 us
-transients of the macro (the confirming one and its own), about four minutes
-each at one corner, and the function and wake rows take fifteen such runs
-with their mismatch samples.
+The notes below come from closing every corner and the mismatch samples on
+the schematic. Each figure names the bench that showed it; all are
+schematic simulations.
+
+4.1 Equalizer carry stepping back at ss_cold
+--------------------------------------------
+
+The bypass switches of R1 were regular nfet_01v8 devices. Their sources sit
+up to 0.6 V above vss along R1, so with the body effect and a 1.7 V gate
+drive the MSB switch had almost no overdrive at ss_cold, and the zero
+stepped back by 2.6% from code 15 to code 16 (trim_range bench, ss_cold).
+The switches are now nfet_01v8_lvt. The MSB and code 3 switches are sized by
+hand (W 0.7 and 1 um) rather than by the binary rule, because a wider MSB
+switch overcorrected to a 6% carry at ss_hot. Every carry is now monotonic
+at the four corners.
+
+4.2 Trim reach for the drawn core
+---------------------------------
+
+The longest zero was 136% of tau_in at ff_hot and the shortest 66% at the ss
+corners, too little margin for the input capacitance that the layout adds.
+R1 is now 23.1 kohm plus the code times 2.15 kohm, so the span is 41 to 56%
+at the short end and 140 to 187% at the long end over the four corners
+(trim_range bench). With these margins the largest step is 4.5% at the ss
+corners, the least that 32 uniform codes allow.
+
+4.3 Threshold placed with DC light
+----------------------------------
+
+The first trim turned the window's midpoint into a current and applied it
+as DC light, but the DC gain of the integrating front end is not its pulse
+gain, so the threshold landed 20 to 30 mV off at the latch input. The code
+is now found from dark operating points, which give the latch-input level of
+each code, and the latch's own offset is taken with short clocked dark runs
+that find the code at which dout flips (trim bench). The residual offset
+after trim is -3.7 to 3.1 nA over the four corners (function bench).
+
+4.4 Kickback in the confirming transient
+----------------------------------------
+
+The sampling delay and the window were read from the confirming transient at
+every candidate delay, but that run was clocked at one delay, and the
+latch's kickback after the falling clock edge stood in the latch-input
+levels nearby. At ss_hot the 0.2 uA pulse read 78 mV at 20 ns and 99 mV at
+22 ns. The confirming transient now runs with the clock held low, and it
+starts awake from the operating point, which also removes 2.2 us of
+simulated wake-up from every trim.
+
+4.5 Post-cursor at 1 uA closing the window
+------------------------------------------
+
+With every postamp device saturated the window between the lowest one at
+0.2 uA and the highest zero at 1 uA was still 7% at ss_hot. The equalized
+channel was only 17.8 MHz wide (the equalizer pole, the postamp's 0.8 pF
+input and its own poles), so one bit after a 1 uA pulse the latch input
+still held 13 to 16% of it, which is 0.9 of the 0.2 uA pulse. The postamp's
+second stage now has a 1 pF MIM capacitor across its source degeneration,
+which places a zero near the equalizer pole. The window is then 61 to 83%
+over the four corners, every bit is received at both amplitudes, and the
+noise at ff_hot is unchanged at 5.3 nA (function and noise benches).
+
+4.6 ref still moving when settle falls
+--------------------------------------
+
+With settle falling 20 cycles after fast, ref was 110 uV from its final
+level at ss_cold (wake bench). It was still settling from the wake-up with a
+time constant near 115 ns, and when settle opened its switch injected about
+0.2 mV into the 20 pF at ss_hot. settle now falls 30 cycles after fast, and
+the switch is 1 um wide. The error is then 5 to 20 uV at tt and ss_hot.
+Note that ref also ripples by about 50 uV with the pattern and sits up to
+0.6 mV above its dark operating point while the macro receives, so the wake
+bench compares means over whole cycles of the same run.
+
+4.7 Slicing DAC matching and settling
+-------------------------------------
+
+The weak-inversion units of 0.5 by 1 um had a current sigma near 20%, so the
+carries stepped back by several LSB in mismatch and two of ten samples
+stopped in the trim. The DAC is now 255 PMOS units of 0.42 by 8 um in
+moderate inversion, each carrying 8 LSB, followed by an NMOS mirror that
+divides by eight. Each bit is switched at its gates, so an off bit leaves the
+shared gate line. The reference stays vbn across res_high_po, held by the
+amplifier and follower loop.
+
+Several steps failed on the way (slice_dac bench). A PMOS diode could not
+take the follower's current directly, because the gate line sat below vbn at
+ss_cold, so the current now passes an lvt PMOS mirror and an NMOS mirror. A
+narrow power-down switch on the PMOS rail starved the wake-up and the gate
+line crawled with a 400 ns time constant, and at L=0.15 a wide one leaked
+118 nA at ff_hot, so it is 48 um wide at L=0.5. The loop's tail device had
+only 40 mV of margin until the input pair was widened, which took the phase
+margin from 74 to 62 to 66 degrees (stability bench). The bench's wake-up
+transient rang on the trapezoidal rule and uses Gear integration.
+
+The DNL sigma over ten samples is 0.12 to 0.33 LSB at the carries from 56 to
+112, the LSB is 8.0 to 10.5 nA over the corners, and every step from code 48
+to 112 rises in every sample. The carry into code 128 still steps back in two
+of ten samples, outside the codes that the trim uses. The DAC now draws
+17.4 uA at tt, against 3.3 uA before, for a settling error of 0.10 LSB at
+ss_hot 0.9 us after bias_ok.
+
+4.8 Leakage walking the vb_in reference
+---------------------------------------
+
+At ff_hot, ref drifted by about 90 uV a microsecond after the wake-up, and
+so did vb_in (wake bench with vb_in and the bias filter node saved). The
+PMOS that pulls the filter node gs to vdd in power-down was L=0.15, and its
+leakage at 85 C charged the 20 pF filter of the MPS gate by 0.2 mV a
+microsecond after the fast-charge leg had precharged it. It is now L=0.5,
+and ref stays within its ripple from 0.3 us after fast falls.

@@ -273,7 +273,7 @@ C {lab_pin.sym} 1520 1390 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 1520 1360 0 1 {name=l82 lab=vdd}
 T {about 20 pF, channel inverted at gs} 1590 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1520 0 0 {name=MPGS
-L=0.15
+L=0.5
 W=0.42
 nf=1
 mult=1
@@ -283,7 +283,7 @@ C {lab_pin.sym} 120 1490 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 80 1520 0 0 {name=l84 lab=pdb}
 C {lab_pin.sym} 120 1550 0 1 {name=l85 lab=gs}
 C {lab_pin.sym} 120 1520 0 1 {name=l86 lab=vdd}
-T {gs to vdd, stops MPS at once in power-down} 190 1500 0 0 0.2 0.2 {}
+T {gs to vdd in power-down; L=0.5, because at L=0.15 its leakage at ff_hot walked gs up 0.2 mV a microsecond} 190 1500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1520 0 0 {name=MC
 L=0.35
 W=6
