@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlists check clean receive plots
-all: netlists logic
+all: netlists logic layout
 
 include rtl/logic.mk
 
@@ -22,6 +22,24 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.subckt' $@ || { echo "no subcircuit in $@"; exit 1; }
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS := build/layout/fe_core.gds
+
+.PHONY: layout
+layout: $(LAYOUT_GDS)
+
+# magic returns 0 after a script error, so the GDS is checked
+$(LAYOUT_GDS): layout/fe_core.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	FE_CORE_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/fe_core.log 2>&1
+	@grep 'magic drc errors' $(@D)/fe_core.log
+	@test -s $@ || { echo "no GDS written, see $(@D)/fe_core.log"; exit 1; }
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
@@ -29,7 +47,7 @@ check: all
 	python3 -m pytest -q tests
 
 clean:
-	rm -rf build/xschem build/logic
+	rm -rf build/xschem build/logic build/layout
 
 # the macro receiving PRBS7 at the typical corner
 receive: all
