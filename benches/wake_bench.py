@@ -85,8 +85,8 @@ def main():
         return
     print(f"first bit of the correct run read at {good * 1e6:.3f} us")
 
-    # supply ramp with pd held low, at the typical corner only
-    if os.environ.get("SIGNOFF_CORNER") == "tt":
+    # supply ramp with pd held low, at the typical corner only and not again in its mismatch samples
+    if os.environ.get("SIGNOFF_CORNER") == "tt" and not os.environ.get("SIGNOFF_SEED"):
         ramp = 2e-6
         wave = f"pwl(0 0 {ramp:g} {vdd:g})"
         settled, _, _ = wake_run("wake_ramp", vdd, trim, ramp + 3.4e-6, supply_wave=wave, pd_wave="dc 0")
