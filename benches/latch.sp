@@ -4,7 +4,7 @@
 * ============================================================================
 
 .param incm = 0.35
-.param step = 5m
+.param step = 12m
 .param ramp = 15m
 
 * ----------------------------------------------------------------------------
@@ -24,6 +24,8 @@ ren    en_src   lat_en  100
 * The input moves at each falling clock edge. While enabled the decisions at
 * 10 to 170 ns are -,+,-,+,-,+,+,-,- and while disabled (185 to 305 ns) the
 * input keeps alternating. From 330 ns a ramp of 0.4 mV a cycle finds the offset.
+* The 12 mV step is the smallest side of the window at the lowest postamp gain,
+* and stays clear of a 3 sigma offset, so every mismatch sample decides too.
 vdiff  diff  0  pwl(
 + 0n      {-step}  20.1n   {-step}  20.2n   {step}   40.1n   {step}
 + 40.2n   {-step}  60.1n   {-step}  60.2n   {step}   80.1n   {step}

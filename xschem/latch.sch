@@ -72,14 +72,16 @@ C {lab_pin.sym} 480 -620 0 0 {name=l35 lab=clk_b}
 C {lab_pin.sym} 520 -620 0 1 {name=l36 lab=vdd}
 T {tail for a 2 ns decision at ss_cold,
 L=0.35 against leakage} 610 -630 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 0 {name=M10 L=0.5 W=28 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 0 {name=M10 L=0.5 W=20 nf=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -530 0 1 {name=l37 lab=tail}
 C {lab_pin.sym} 220 -470 0 1 {name=l38 lab=fold_p}
 C {lab_pin.sym} 180 -500 0 0 {name=l39 lab=inp}
 C {lab_pin.sym} 220 -500 0 1 {name=l40 lab=vdd}
-T {regular Vt for its matching. 14 um2 gives
-about 3 mV offset sigma for the latch} 310 -510 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -500 0 0 {name=M11 L=0.5 W=28 nf=4 model=pfet_01v8 spiceprefix=X}
+T {regular Vt for its matching. 10 um2 keeps the offset
+sigma near 3 mV (3.2 mV over ten samples, latch bench,
+schematic). Its channel charge is the common-mode
+kickback at the falling clock, so it is no larger} 310 -510 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -500 0 0 {name=M11 L=0.5 W=20 nf=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -530 0 1 {name=l41 lab=tail}
 C {lab_pin.sym} 820 -470 0 1 {name=l42 lab=fold_n}
 C {lab_pin.sym} 780 -500 0 0 {name=l43 lab=inn}
