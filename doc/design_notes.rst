@@ -160,6 +160,15 @@ transients of the macro (the confirming one and its own), about four minutes
 each at one corner, and the function and wake rows take fifteen such runs
 with their mismatch samples.
 
+2.7 Paths in control lines
+--------------------------
+
+ngspice lowers the case of a path in a control line, so wrnodev wrote its
+starting point to a folder that did not exist whenever the run folder had a
+capital letter in its path, and the trim stopped with no starting point.
+Every file that a control block writes is now named without its folder,
+relative to the run folder that ngspice starts in.
+
 3. Blocks from the first cut
 ============================
 

@@ -137,7 +137,7 @@ def dark_run(vdd, eq_code, code, sample_delay, clocked):
     if start.is_file():
         bodies.append(plain + "\n" + "\n".join(spice.nodesets(start)))
     bodies.append(plain + harness.TIGHT)
-    control = ["op", f"let d = {LATCH}", f'echo "dark {code} $&d"', f"wrnodev {start}"]
+    control = ["op", f"let d = {LATCH}", f'echo "dark {code} $&d"', f"wrnodev {start.name}"]
     edges = harness.sample_times(0.0, DECISION_CYCLES, sample_delay)
     reads = edges[-DECISIONS_READ:] + harness.BIT_TIME / 2
     stop = reads[-1] + harness.BIT_TIME / 4

@@ -161,7 +161,8 @@ def seeded_run(name, title, seed_bodies, body, control, minutes=20):
     """
     _, _, folder = environment()
     seed = folder / f"{name}_seed.ic"
-    first_clean(f"{name}_seed", f"{title}, starting point", seed_bodies, f"op\nwrnodev {seed}", minutes)
+    # ngspice lowers the case of a path in a control line, so the file is named without its folder
+    first_clean(f"{name}_seed", f"{title}, starting point", seed_bodies, f"op\nwrnodev {seed.name}", minutes)
     return run(name, deck(title, body + "\n" + "\n".join(nodesets(seed)), control, held=True), minutes,
                strict_op=True)
 
