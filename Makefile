@@ -7,7 +7,7 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists check clean receive plots
+.PHONY: all netlists check clean receive plots crossings
 all: netlists logic layout
 
 include rtl/logic.mk
@@ -52,6 +52,16 @@ clean:
 # the macro receiving PRBS7 at the typical corner
 receive: all
 	signoff sim signoff/teloq.toml function --corner tt --samples 0
+
+# block benches at the crossings of the ranges, outside the sign-off
+CROSSING_BENCHES := startup slice_dac postamp latch trim_range stability wake
+crossings: all
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/crossings/crossings.toml $$bench --samples 0 --out build/crossings/$$bench \
+	    >build/crossings/$$bench.txt 2>&1 || { cat build/crossings/$$bench.txt; exit 1; }; \
+	  cat build/crossings/$$bench.txt; \
+	done
 
 # datasheet figures from the last sign-off run (needs matplotlib)
 plots:

@@ -376,3 +376,53 @@ counts through the Miller gain. The longest zero at ff_hot is then 136.7% on
 the macro (trim_range bench, extracted), 6.7 points of margin rather than
 the 10 that were aimed for, and core_trim_coverage is 39.7 to 53.9% over the
 corners (fe_core.toml sign-off).
+
+4.12 Post-amplifier noise, three attempts
+-----------------------------------------
+
+The plan gives the postamp 4 nV/rtHz of input noise (postamp bench, largest
+from 1 to 20 MHz). Three designs were tried. A regular PMOS pair with its
+body at vdd, the first cut, left the input pair in triode at the hot corners
+(R10). An hvt pair of 700 um with 15-square loads gave 4.59 nV/rtHz at
+ss_hot. The same pair with 33-square loads of twice the width and the second
+stage degenerated gave 4.32, and 4.28 with the zero of 4.5 in place. The
+kit's PMOS reaches a gm/Id of only about 16 at 85 C, and meeting 4 nV at
+ss_hot needs about 300 uA in the first stage, 80 uA more than the 2 mW budget
+leaves. The row stays listed as unmet. The macro noise row, which this budget
+serves, is met at every corner.
+
+4.13 Blocks at the crossings of the ranges
+------------------------------------------
+
+Each block's shortest bench ran once outside CI (make crossings) at five
+corners that cross the specification's ranges: ff at 85 C and 1.7 V with
+resistors and capacitors low, ss at -20 and 85 C and 1.7 V with them low, and
+ff at -20 and 85 C and 1.9 V with them high. The table below gives the
+figures that come nearest their limits, all from the schematic but fe_core,
+which is extracted.
+
+===================== ========== ============== ============= ============== ==============
+Figure                ff_hot_low ss_cold_rc_low ss_hot_rc_low ff_cold_rc_high ff_hot_rc_high
+===================== ========== ============== ============= ============== ==============
+bias start, ns        95         122            178           240            236
+bias_ok, ns           69         77             93            40             52
+loop margin, deg      63.4       64.4           63.8          68.4           68.2
+DAC LSB, nA           10.0       11.1           11.1          7.65           7.50
+DAC sourcing, uA      0.481      0.542          0.540         0.368          0.361
+DAC settling, LSB     0.018      0.001          0.010         0.042          0.179
+longest zero, %       137.4      142.8          145.8         169.7          170.5
+largest step, %       3.98       3.48           4.10          4.34           4.73
+postamp margin, mV    158        272            115           601            251
+postamp gain          13.4       16.6           16.4          13.0           12.9
+postamp noise, nV     3.92       2.98           3.59          3.78           4.60
+latch decision, ns    1.52       2.05           1.84          1.17           1.21
+wake, us              1.43       1.37           1.49          1.31           1.35
+ref error, uV         4.0        20.6           4.5           1.9            16.0
+===================== ========== ============== ============= ============== ==============
+
+Every block works at every crossing, and every figure that has a row holds
+but the postamp noise at ff_hot_rc_high (4.60 nV/rtHz, see 4.12). At
+ff_cold_rc_high the trim's AC sweep stopped: an operating point inside the
+one-session sweep of the 32 codes fell back to a transient one. The sweep now
+runs every code on its own from its own starting point when that happens, and
+the wake bench then gave the figures in the table.

@@ -6,14 +6,19 @@
 TELOQ design review table
 =========================
 
-The plan was reviewed before design work by reviewers who had only the
-specification and the plan, and a second reading of the plan found three more
-cases. The table below gives each failing case, its severity, the fix, and the
-test or run that covers it with its result. Figures are from the schematic.
+The plan was reviewed three times by reviewers who had only the
+specification and the plan: before design work, after the first cut was
+measured at every corner, and after the revision that added the post-amplifier
+zero. Each table gives the failing case, its severity, the fix or the reason
+for none, and the test or run that covers it with its result.
 
-The results are from the sign-off run of CI on the schematic. Where a row
-names a block bench (m1_noise, fe_overload, slice_dac, startup), the figure
-comes from a signoff sim run of that bench on the schematic, outside CI.
+Results name their bench. Macro figures come from signoff sim runs of the
+benches at the four corners with fe_core extracted (capacitance only) and
+every other block as its schematic, unless a row says otherwise. The final
+sign-off run's figures are in the datasheet.
+
+1. Review of the plan
+=====================
 
 .. list-table::
    :header-rows: 1
@@ -28,11 +33,11 @@ comes from a signoff sim run of that bench on the schematic, outside CI.
      - Sixteen equalizer codes cannot cover plus or minus 30% of tau_in once
        C1 (MIM) moves 12% against R1 and Rr.
      - blocker
-     - eq[4:0], R1 of 26.5 kohm plus 0 to 31 steps of 1.97 kohm, switches
-       scaled with their segments.
-     - trim_range rows at every corner: shortest zero 48 to 66% (at most 70),
-       longest 136 to 182% (at least 130), largest step 3.0 to 4.4% (at most
-       5). Met.
+     - eq[4:0], R1 of 23.1 kohm plus 0 to 31 steps of 2.15 kohm (widened
+       for R19), lvt bypass switches.
+     - trim_range rows at every corner, extracted core: shortest zero 40 to
+       53% (at most 70), longest 137 to 181% (at least 130), largest step 3.9
+       to 4.8% (at most 5). Met.
    * - R2
      - M1 in weak inversion compresses at 1 uA and closes the overload eye
        at ss_cold.
@@ -57,18 +62,17 @@ comes from a signoff sim run of that bench on the schematic, outside CI.
      - blocker
      - Network designed with Rout and the postamp load (R2 3.4 kohm, Zt near
        30 kohm at eq_out); each device's share printed.
-     - noise bench, shares in its log: Rr 58%, M1 16%, R2 9% at tt; noise
-       row 3.9 to 4.8 nA at tt, ss_cold and ss_hot, 7.0 nA at ff_hot, where
-       the bias core adds 5 nA. Open at ff_hot, listed.
+     - noise bench, shares in its log: Rr 58%, M1 16%, R2 9% at tt in the
+       first cut. With the postamp saturated (R10) the noise row is 5.3 nA at
+       ff_hot (noise bench), met at every corner.
    * - R5
      - Wake-up at ss_cold misses 2 us: vb_in and the gates slew from a small
        leg, and the settle mode is slow.
      - major
      - Fast-charge leg at the same density; settle and the latch counted from
        bias_ok.
-     - wake row at every corner, with light on through power-down: 1.27 us
-       at tt and 1.23 us at ff_hot; at ss_cold and ss_hot the bits are not
-       all right within the 3.4 us run, because of C2. Open, listed.
+     - wake row at every corner, with light on through power-down: 1.33 to
+       1.53 us (wake bench). Met.
    * - R6
      - A supply ramp with pd low leaves the sequencer in any state.
      - major
@@ -93,8 +97,8 @@ comes from a signoff sim run of that bench on the schematic, outside CI.
      - minor
      - slice[7:0] with zero at 48, weak-inversion unit from vbn through a
        resistor.
-     - slice_dac bench at every corner: LSB 8.0 to 10.9 nA, range -0.37 to
-       -0.50 uA up to +1.67 to +2.27 uA; not monotonic at ff_hot by 0.2 LSB.
+     - slice_dac bench at every corner after R13: LSB 7.96 to 10.5 nA,
+       range -0.39 to -0.51 uA up to +1.64 to +2.18 uA, monotonic.
        tests/test_slice_search.py: a search ending on code 0 or 255 fails;
        passes.
    * - C1
@@ -105,16 +109,15 @@ comes from a signoff sim run of that bench on the schematic, outside CI.
        density behind a switch.
      - startup bench: step 0.10 to 0.13 mV over the corners, 0.17 mV mean
        and 0.11 mV sigma over ten samples (bias block run). wake_mismatch
-       row, five seeds: 1.13 to 1.31 us for four; seed 2 stops in the trim on a
-       carry step of the slicing DAC. Open, listed.
+       row, five seeds: 1.33 to 1.37 us, every seed trimmed. Met.
    * - C2
      - One static slicing code is not shown to serve both 0.2 and 1 uA.
      - major
      - One trim a part; the threshold sits midway between the lowest one at
        0.2 uA and the highest zero at 1 uA.
      - function rows with one set of codes for both amplitudes: 0 bits at
-       tt and ff_hot; at ss_cold and ss_hot the tail at 1 uA reaches the
-       ones at 0.2 uA, 33 and 65 bits. Open, listed.
+       every corner and in ten mismatch samples, window 63 to 88% (function
+       bench, R12). Met.
    * - C3
      - The replica cannot settle the reference in 60 ns, and the count
        starts before bias_ok.
@@ -122,5 +125,227 @@ comes from a signoff sim run of that bench on the schematic, outside CI.
      - Counts from bias_ok; the replica equalizer at the main one's
        impedance (about 3.2 kohm behind 20 pF, near 70 ns at tt by hand);
        the slicing DAC's gate line made fast enough to settle by 0.9 us.
-     - wake row at every corner (see R5). The 60 ns settle budget is not
-       met by the hand figure; no bench measures it yet.
+     - The 60 ns budget was replaced by R18. ref_settle row at every corner
+       (wake bench).
+
+2. Review of the first cut at every corner
+==========================================
+
+The first cut was reviewed by reading its netlists and by probe runs of the
+macro at tt, ss_hot and ff_hot, and the revised plan by one more reviewer
+(R17 to R22). The cases below marked D were found while closing the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - R10
+     - The postamp's first stage leaves saturation at ss_hot and ff_hot, and
+       the latch-input transimpedance falls from 935 to 156 kohm.
+     - blocker
+     - hvt input pair, first-stage loads for mid_n near 0.6 V, second stage
+       an lvt pair degenerated by 2.3 kohm a side; the bench takes vbp from
+       the bias block.
+     - postamp_saturation row: least margin 149 mV at ff_hot; postamp_gain
+       14.3 to 15.1 at every corner; postamp_linearity 3.3 to 7.3%. Met.
+   * - R11
+     - The slicing code is placed with DC light, whose gain is not the pulse
+       gain.
+     - blocker
+     - The code is found from dark operating points in latch-input volts.
+     - tests/test_slice_search.py, DC gain 15% under the pulse gain: the
+       code whose level sits at the midpoint is returned, two codes from the
+       DC-light code; passes. Residual offset -3.7 to 3.1 nA (function
+       bench).
+   * - R12
+     - No window between the lowest one at 0.2 uA and the highest zero at 1
+       uA at the ss corners.
+     - major
+     - R10, and the postamp zero of D3.
+     - trim_window row at every corner and window_mismatch over ten seeds:
+       63 to 88% (trim and function benches). Met.
+   * - R13
+     - Slicing DAC units mismatch by 20%, and two seeds stop in the trim.
+     - major
+     - 255 moderate-inversion units of 0.42 by 8 um and a divide-by-eight
+       mirror; the search reads every code near its crossing.
+     - dac_carry rows over ten seeds: DNL sigma 0.12 to 0.33 LSB at the
+       carries into 56, 64, 80, 96 and 112; dac_window_steps at most 0.51
+       LSB. function_mismatch: ten seeds trimmed with no bit error. Met.
+   * - R14
+     - The vb_in regulator and the DAC's loop have no stability figure.
+     - major
+     - Tian's probe at the gate of each loop's follower, with the loop's own
+       loads (stability bench).
+     - loop_stability row: vb_in regulator 69.6 to 70.4 degrees, DAC loop
+       62.7 to 65.9 degrees over the corners. Met.
+   * - R15
+     - ref still moves after ready.
+     - minor
+     - settle held 30 cycles after fast, a 1 um settle switch against its
+       charge injection, and the bias filter switch at L=0.5 (D4).
+     - ref_settle row (wake bench): 2.5 to 54 uV over the corners in the
+       runs before the final one; see the datasheet for the final figure.
+   * - R16
+     - Block benches never run in CI.
+     - minor
+     - Project rows for the postamp, latch, DAC and bias start.
+     - The rows themselves (postamp_*, kickback*, latch_*, dac_*,
+       bias_ok_time).
+   * - R17
+     - The latch offset is outside the threshold trim.
+     - major
+     - Short clocked dark runs find the code at which dout flips.
+     - tests/test_slice_search.py with latch offsets of +8 and -12 mV: the
+       code moves by -2 and +3; passes. function_mismatch, ten seeds, with
+       dark offsets of -9.2 to 2.3 mV: no bit error.
+   * - R18
+     - The settle mode cannot reach 60 ns.
+     - major
+     - settle falls 30 cycles (600 ns) after fast; the budget is ref within
+       50 uV when settle falls.
+     - ref_settle row (see R15).
+   * - R19
+     - The trim reach at ff_hot has 6 points of margin before extraction.
+     - minor
+     - R1's span widened (R1) and lvt switches (D1).
+     - trim_high at ff_hot: 140.0% on the schematic, 136.7% with the
+       extracted core, so the extracted margin is 6.7 points against the 10
+       aimed for. core_trim_coverage 39.7 to 53.9%. Met.
+   * - R20
+     - A mirrored reference breaks the DAC's LSB window.
+     - minor
+     - The DAC's reference stays vbn across res_high_po.
+     - dac_lsb row: 7.96 to 10.5 nA over the corners, 7.5 nA at the
+       ff_hot_rc_high crossing. Met.
+   * - R21
+     - The plan's wake-up counts were stale.
+     - minor
+     - Counts from bias_ok: fast falls at 30, settle at 60, ready at 62.
+     - bias_ok_time row: 46 to 75 ns (startup bench). Met.
+   * - R22
+     - Bench time eats the 30-minute aim.
+     - minor
+     - The noise bench trims the equalizer only, the confirming transient
+       starts awake, the supply-ramp wake run is not repeated in samples.
+     - CI time in the design notes.
+   * - K1
+     - The StrongARM's kickback reaches 500 mV at the latch input.
+     - major
+     - Latch pair 20 um wide (was 28).
+     - kickback row: 13 to 16 mV differential at the 0.2 uA pattern, and
+       kickback_residual about 1 to 2 mV at the next edge (postamp bench).
+       The common-mode part, 335 to 545 mV, is not reduced.
+   * - D1
+     - The equalizer carry from code 15 to 16 steps back by 2.6% at ss_cold,
+       because the regular bypass switches lose their overdrive.
+     - major
+     - lvt switches, the two largest segments' switches sized by hand.
+     - trim_range bench: every step rises at the four corners.
+   * - D2
+     - The confirming transient reads the latch-input levels beside the
+       latch's own kickback.
+     - major
+     - The clock is held low in the confirming transient.
+     - trim bench, ss_hot: the 0.2 uA pulse no longer jumps from 78 to 99 mV
+       over 2 ns of candidate delay.
+   * - D3
+     - With every postamp device saturated the window is still 7% at ss_hot:
+       the channel is 17.8 MHz wide and a 1 uA pulse leaves 13 to 16% one
+       bit later.
+     - blocker
+     - A 1.4 pF MIM across the postamp's degeneration puts a zero on the
+       equalizer pole (reviewed in section 3).
+     - trim bench: window 70% at tt and ss_hot, eyes 95.5 and 93.5% at
+       ss_hot (extracted core). Met.
+   * - D4
+     - Leakage of the bias filter's power-down switch at ff_hot walks vb_in
+       and ref by 90 uV a microsecond after the wake-up.
+     - minor
+     - That PMOS at L=0.5.
+     - wake bench at ff_hot with vb_in saved: ref stays within its ripple.
+
+3. Review of the revision with the postamp zero
+===============================================
+
+The revised plan (postamp zero, widened equalizer span with lvt switches,
+confirming transient held awake with the clock low) was read by one reviewer
+who had only the specification and the plan, and who worked with small
+numerical models of the channel and an Icarus probe of the counter. It found
+no blocker. It confirmed the zero's placement (24 MHz, its pole near 72 MHz),
+a window near 80% at ss_hot in its own channel model, the equalizer pole
+tracking over the codes, the 1 uA linearity with the zero, and the noise
+budget (4.68 nA at tt and 5.27 at ff_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, result
+   * - V1
+     - The plan gave R1 as 0.47 to 1.57 of 49 kohm, but 23.1 kohm plus 31
+       steps of 2.15 kohm is 1.83 of it; built by the formula a linear model
+       gives 5.2% steps.
+     - major
+     - The plan's ratio was a slip of arithmetic; the design is the formula.
+       The measured steps are under 5% because the zero is not proportional
+       to R1 alone.
+     - trim_step row, extracted core: 3.9 to 4.8%. Met, with little margin
+       at ss_hot.
+   * - V2
+     - At the end of a run of ones at 1 uA, pre_out rises 0.49 V at ss_cold
+       and the lvt bypass switches near pre_out lose their drive, so R1
+       moves with the signal.
+     - major
+     - No change: every transient at 1 uA includes the switches, and the
+       effect is in the 1 uA levels that set the window.
+     - eye_overload and trim_window rows at every corner (trim bench).
+   * - V3
+     - With the clock held low the counter cannot leave reset, so a
+       confirming transient that starts awake has undefined switch drive.
+     - major
+     - The trim's operating points and the confirming transient take the
+       sequencer held in its final state (fast and settle low, latch
+       enabled), which a tester reaches by running the clock until ready
+       and then stopping it; the saturated counter keeps its outputs.
+     - wake_logic_held.spice; trim bench.
+   * - V4
+     - The Verilog-A model of the channel has no postamp zero, which costs
+       10 to 13 points of eye against the 5-point agreement row.
+     - major
+     - The model must carry the zero and its pole, extracted from the
+       postamp's AC at each corner.
+     - model_agreement, pending with the model.
+   * - V5
+     - Count 30 to 50 is 2.5 settle time constants, not five.
+     - major
+     - settle now falls at count 60; the budget is ref within 50 uV, as
+       measured.
+     - ref_settle row (wake bench).
+   * - V6
+     - The PRBS7 gate drop reaches 0.92 to 0.94 of I Rr, 41 mV at ss_cold.
+     - minor
+     - No change: under the 60 mV limit.
+     - eye_overload row.
+   * - V7
+     - The DAC's sourcing range has almost no margin at the lowest LSB.
+     - minor
+     - No change: the measured LSB stays above 7.5 nA.
+     - dac_range_source row: 0.386 uA at ss_hot, 0.361 uA at the
+       ff_hot_rc_high crossing (at least 0.35).
+   * - V8
+     - The output impedance of vb_in, shared by the main and replica inputs,
+       has no budget.
+     - minor
+     - No row of its own: the effect of vb_in's impedance is in the window
+       and ref_settle figures, which are met.
+     - trim_window and ref_settle rows.

@@ -90,17 +90,30 @@ def alter_code(prefix, code, bits, vdd):
 
 
 def ac_sweep(vdd, slice_code=CENTRE_CODE):
-    """Latch-input transimpedance of all 32 codes in one ngspice session."""
-    control = []
-    for code in range(32):
-        control += alter_code("eq", code, 5, vdd)
-        control += ["ac dec 20 10k 100meg",
-                    f"let h = {LATCH}",
-                    "let hr = real(h)",
-                    "let hi = imag(h)",
-                    f"wrdata ac_{code}.txt hr hi",
-                    "destroy all"]
-    small_signal("trim_ac", "production trim, AC of every equalizer code", vdd, 0, slice_code, control)
+    """Latch-input transimpedance of all 32 codes, in one ngspice session where it converges.
+
+    An operating point that falls back to a transient one inside the session
+    (seen at ff_cold with resistors and capacitors high) sends every code to a
+    run of its own, from a starting point at that code.
+    """
+    def sweep(codes):
+        control = []
+        for code in codes:
+            control += alter_code("eq", code, 5, vdd)
+            control += ["ac dec 20 10k 100meg",
+                        f"let h = {LATCH}",
+                        "let hr = real(h)",
+                        "let hi = imag(h)",
+                        f"wrdata ac_{code}.txt hr hi",
+                        "destroy all"]
+        return control
+
+    try:
+        small_signal("trim_ac", "production trim, AC of every equalizer code", vdd, 0, slice_code, sweep(range(32)))
+    except spice.SimulationError:
+        for code in range(32):
+            small_signal(f"trim_ac_{code}", f"production trim, AC of equalizer code {code}", vdd, code,
+                         slice_code, sweep([code]))
     _, _, folder = spice.environment()
     frequency, rows = None, []
     for code in range(32):
