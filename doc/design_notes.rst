@@ -128,7 +128,7 @@ trim package inlines the sequencer netlist with the path expanded.
 ----------------------------------
 
 The common roll-off from 15 to 25 MHz comes from the equalizer pole and two
-postamp poles, and a one-pole fit of 1/|Z|^2 against f^2 gave a negative
+postamp poles, and a one-pole fit of ``1/|Z|^2`` against f^2 gave a negative
 intercept at tt. The pole is now taken from the local slope of the
 response at the band centre.
 
@@ -159,6 +159,12 @@ the 30 minutes that CI aims at. Every trimmed run simulates two 9 us
 transients of the macro (the confirming one and its own), about four minutes
 each at one corner, and the function and wake rows take fifteen such runs
 with their mismatch samples.
+
+A whole .ci/run in a clean clone with the extracted core, the new rows and
+both planted faults took 12.4 minutes on eight cores with nothing else
+running (733% of one CPU), with
+the confirming transient started awake, the noise bench trimming only the
+equalizer, and the supply-ramp wake run kept out of the mismatch samples.
 
 2.7 Paths in control lines
 --------------------------
@@ -240,7 +246,8 @@ gain, so the threshold landed 20 to 30 mV off at the latch input. The code
 is now found from dark operating points, which give the latch-input level of
 each code, and the latch's own offset is taken with short clocked dark runs
 that find the code at which dout flips (trim bench). The residual offset
-after trim is -3.7 to 3.1 nA over the four corners (function bench).
+after trim is -2.3 to 0.9 nA over the four corners and -4.8 to 4.1 nA over
+ten seeds at tt (function bench of the sign-off run).
 
 4.4 Kickback in the confirming transient
 ----------------------------------------
@@ -262,9 +269,11 @@ channel was only 17.8 MHz wide (the equalizer pole, the postamp's 0.8 pF
 input and its own poles), so one bit after a 1 uA pulse the latch input
 still held 13 to 16% of it, which is 0.9 of the 0.2 uA pulse. The postamp's
 second stage now has a 1 pF MIM capacitor across its source degeneration,
-which places a zero near the equalizer pole. The window is then 61 to 83%
-over the four corners, every bit is received at both amplitudes, and the
-noise at ff_hot is unchanged at 5.3 nA (function and noise benches).
+which places a zero near the equalizer pole. The window is then 67.6 to
+88.4% over the four corners, every bit is received at both amplitudes, and the
+noise at ff_hot is unchanged at 5.3 nA (function and noise benches). The
+zero was sized on the final postamp as 1.4 pF across 2.3 kohm a side; 1 pF
+gave a window of 45% at ss_hot and 1.4 pF 70% (trim bench, extracted core).
 
 4.6 ref still moving when settle falls
 --------------------------------------
@@ -401,24 +410,24 @@ ff at -20 and 85 C and 1.9 V with them high. The table below gives the
 figures that come nearest their limits, all from the schematic but fe_core,
 which is extracted.
 
-===================== ========== ============== ============= ============== ==============
+===================== ========== ============== ============= =============== ==============
 Figure                ff_hot_low ss_cold_rc_low ss_hot_rc_low ff_cold_rc_high ff_hot_rc_high
-===================== ========== ============== ============= ============== ==============
-bias start, ns        95         122            178           240            236
-bias_ok, ns           69         77             93            40             52
-loop margin, deg      63.4       64.4           63.8          68.4           68.2
-DAC LSB, nA           10.0       11.1           11.1          7.65           7.50
-DAC sourcing, uA      0.481      0.542          0.540         0.368          0.361
-DAC settling, LSB     0.018      0.001          0.010         0.042          0.179
-longest zero, %       137.4      142.8          145.8         169.7          170.5
-largest step, %       3.98       3.48           4.10          4.34           4.73
-postamp margin, mV    158        272            115           601            251
-postamp gain          13.4       16.6           16.4          13.0           12.9
-postamp noise, nV     3.92       2.98           3.59          3.78           4.60
-latch decision, ns    1.52       2.05           1.84          1.17           1.21
-wake, us              1.43       1.37           1.49          1.31           1.35
-ref error, uV         4.0        20.6           4.5           1.9            16.0
-===================== ========== ============== ============= ============== ==============
+===================== ========== ============== ============= =============== ==============
+bias start, ns        95         122            178           240             236
+bias_ok, ns           69         77             93            40              52
+loop margin, deg      63.4       64.4           63.8          68.4            68.2
+DAC LSB, nA           10.0       11.1           11.1          7.65            7.50
+DAC sourcing, uA      0.481      0.542          0.540         0.368           0.361
+DAC settling, LSB     0.018      0.001          0.010         0.042           0.179
+longest zero, %       137.4      142.8          145.8         169.7           170.5
+largest step, %       3.98       3.48           4.10          4.34            4.73
+postamp margin, mV    158        272            115           601             251
+postamp gain          13.4       16.6           16.4          13.0            12.9
+postamp noise, nV     3.92       2.98           3.59          3.78            4.60
+latch decision, ns    1.52       2.05           1.84          1.17            1.21
+wake, us              1.43       1.37           1.49          1.31            1.35
+ref error, uV         4.0        20.6           4.5           1.9             16.0
+===================== ========== ============== ============= =============== ==============
 
 Every block works at every crossing, and every figure that has a row holds
 but the postamp noise at ff_hot_rc_high (4.60 nV/rtHz, see 4.12). At

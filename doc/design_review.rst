@@ -12,10 +12,10 @@ measured at every corner, and after the revision that added the post-amplifier
 zero. Each table gives the failing case, its severity, the fix or the reason
 for none, and the test or run that covers it with its result.
 
-Results name their bench. Macro figures come from signoff sim runs of the
-benches at the four corners with fe_core extracted (capacitance only) and
-every other block as its schematic, unless a row says otherwise. The final
-sign-off run's figures are in the datasheet.
+Results name their bench. Unless a row says otherwise they come from the
+whole sign-off run of .ci/run in a clean clone, with fe_core extracted
+(capacitance only) and every other block as its schematic, the run that the
+datasheet quotes.
 
 1. Review of the plan
 =====================
@@ -36,7 +36,7 @@ sign-off run's figures are in the datasheet.
      - eq[4:0], R1 of 23.1 kohm plus 0 to 31 steps of 2.15 kohm (widened
        for R19), lvt bypass switches.
      - trim_range rows at every corner, extracted core: shortest zero 40 to
-       53% (at most 70), longest 137 to 181% (at least 130), largest step 3.9
+       54% (at most 70), longest 137 to 182% (at least 130), largest step 3.9
        to 4.8% (at most 5). Met.
    * - R2
      - M1 in weak inversion compresses at 1 uA and closes the overload eye
@@ -47,7 +47,7 @@ sign-off run's figures are in the datasheet.
      - fe_overload bench, fe_core alone at ss_cold before the postamp was
        sized: gate drop 43.4 mV against 0.75 Id/gm of 58.1 mV, eye at eq_out
        84%; with the final fe_core (C1 0.94 pF) the same bench gives 43.4 mV
-       and 91%. eye_overload at every corner: 76 to 94%. Met.
+       and 91%. eye_overload at every corner: 86.5 to 97.6%. Met.
    * - R3
      - nfet_01v8 flicker noise and a gamma of 1.3 to 1.8 break the noise
        budget.
@@ -62,24 +62,24 @@ sign-off run's figures are in the datasheet.
      - blocker
      - Network designed with Rout and the postamp load (R2 3.4 kohm, Zt near
        30 kohm at eq_out); each device's share printed.
-     - noise bench, shares in its log: Rr 58%, M1 16%, R2 9% at tt in the
-       first cut. With the postamp saturated (R10) the noise row is 5.3 nA at
-       ff_hot (noise bench), met at every corner.
+     - noise bench, shares in its log at tt: Rr 57%, M1 17%, R2 10%. With
+       the postamp saturated (R10) the noise row is 3.87 to 5.32 nA over the
+       corners, met.
    * - R5
      - Wake-up at ss_cold misses 2 us: vb_in and the gates slew from a small
        leg, and the settle mode is slow.
      - major
      - Fast-charge leg at the same density; settle and the latch counted from
        bias_ok.
-     - wake row at every corner, with light on through power-down: 1.33 to
-       1.53 us (wake bench). Met.
+     - wake row at every corner, with light on through power-down: 1.35 to
+       1.55 us (wake bench). Met.
    * - R6
      - A supply ramp with pd low leaves the sequencer in any state.
      - major
      - Reset is pd or not bias_ok, through a two-stage synchroniser.
      - logic_reset row (Icarus, pd low from time zero, bias_ok late): 0
        unknown outputs. Wake run after a 2 us supply ramp with pd low at tt:
-       correct bits from 0.71 us after the ramp ends.
+       correct bits from 0.95 us after the ramp ends (wake bench).
    * - R7
      - Plain flatness picks an overboosted code.
      - major
@@ -116,8 +116,7 @@ sign-off run's figures are in the datasheet.
      - One trim a part; the threshold sits midway between the lowest one at
        0.2 uA and the highest zero at 1 uA.
      - function rows with one set of codes for both amplitudes: 0 bits at
-       every corner and in ten mismatch samples, window 63 to 88% (function
-       bench, R12). Met.
+       every corner and in ten mismatch samples (function bench, R12). Met.
    * - C3
      - The replica cannot settle the reference in 60 ns, and the count
        starts before bias_ok.
@@ -160,15 +159,15 @@ macro at tt, ss_hot and ff_hot, and the revised plan by one more reviewer
      - The code is found from dark operating points in latch-input volts.
      - tests/test_slice_search.py, DC gain 15% under the pulse gain: the
        code whose level sits at the midpoint is returned, two codes from the
-       DC-light code; passes. Residual offset -3.7 to 3.1 nA (function
-       bench).
+       DC-light code; passes. Residual offset -2.3 to 0.9 nA over the
+       corners and -4.8 to 4.1 nA over ten seeds (function bench).
    * - R12
      - No window between the lowest one at 0.2 uA and the highest zero at 1
        uA at the ss corners.
      - major
      - R10, and the postamp zero of D3.
-     - trim_window row at every corner and window_mismatch over ten seeds:
-       63 to 88% (trim and function benches). Met.
+     - trim_window row at every corner, 67.6 to 88.4%, and window_mismatch
+       over ten seeds, 69.0 to 81.3% (trim and function benches). Met.
    * - R13
      - Slicing DAC units mismatch by 20%, and two seeds stop in the trim.
      - major
@@ -182,15 +181,16 @@ macro at tt, ss_hot and ff_hot, and the revised plan by one more reviewer
      - major
      - Tian's probe at the gate of each loop's follower, with the loop's own
        loads (stability bench).
-     - loop_stability row: vb_in regulator 69.6 to 70.4 degrees, DAC loop
-       62.7 to 65.9 degrees over the corners. Met.
+     - loop_stability row: vb_in regulator 69.4 to 70.0 degrees, DAC loop
+       62.7 to 68.7 degrees over the corners. Met.
    * - R15
      - ref still moves after ready.
      - minor
      - settle held 30 cycles after fast, a 1 um settle switch against its
        charge injection, and the bias filter switch at L=0.5 (D4).
-     - ref_settle row (wake bench): 2.5 to 54 uV over the corners in the
-       runs before the final one; see the datasheet for the final figure.
+     - ref_settle row (wake bench): 3.3 to 38.3 uV over the corners. In
+       five mismatch samples at tt the same figure is 5 to 60 uV; the row is
+       judged at the corners, as the plan gives it.
    * - R16
      - Block benches never run in CI.
      - minor
@@ -203,7 +203,7 @@ macro at tt, ss_hot and ff_hot, and the revised plan by one more reviewer
      - Short clocked dark runs find the code at which dout flips.
      - tests/test_slice_search.py with latch offsets of +8 and -12 mV: the
        code moves by -2 and +3; passes. function_mismatch, ten seeds, with
-       dark offsets of -9.2 to 2.3 mV: no bit error.
+       dark offsets of -5.0 to 1.6 mV: no bit error, least margin 19 mV.
    * - R18
      - The settle mode cannot reach 60 ns.
      - major
@@ -214,8 +214,8 @@ macro at tt, ss_hot and ff_hot, and the revised plan by one more reviewer
      - The trim reach at ff_hot has 6 points of margin before extraction.
      - minor
      - R1's span widened (R1) and lvt switches (D1).
-     - trim_high at ff_hot: 140.0% on the schematic, 136.7% with the
-       extracted core, so the extracted margin is 6.7 points against the 10
+     - trim_high at ff_hot: 140.0% on the schematic, 137.4% with the
+       extracted core, so the extracted margin is 7.4 points against the 10
        aimed for. core_trim_coverage 39.7 to 53.9%. Met.
    * - R20
      - A mirrored reference breaks the DAC's LSB window.
@@ -227,19 +227,20 @@ macro at tt, ss_hot and ff_hot, and the revised plan by one more reviewer
      - The plan's wake-up counts were stale.
      - minor
      - Counts from bias_ok: fast falls at 30, settle at 60, ready at 62.
-     - bias_ok_time row: 46 to 75 ns (startup bench). Met.
+     - bias_ok_time row: 51 to 91 ns (startup bench). Met.
    * - R22
      - Bench time eats the 30-minute aim.
      - minor
      - The noise bench trims the equalizer only, the confirming transient
        starts awake, the supply-ramp wake run is not repeated in samples.
-     - CI time in the design notes.
+     - A whole .ci/run took 12.4 minutes on eight cores (design notes).
    * - K1
      - The StrongARM's kickback reaches 500 mV at the latch input.
      - major
      - Latch pair 20 um wide (was 28).
-     - kickback row: 13 to 16 mV differential at the 0.2 uA pattern, and
-       kickback_residual about 1 to 2 mV at the next edge (postamp bench).
+     - kickback row: 14.7 to 16.5 mV differential at the 0.2 uA pattern,
+       and kickback_residual 0.97 to 1.91 mV at the next edge (postamp
+       bench).
        The common-mode part, 335 to 545 mV, is not reduced.
    * - D1
      - The equalizer carry from code 15 to 16 steps back by 2.6% at ss_cold,
@@ -299,7 +300,7 @@ budget (4.68 nA at tt and 5.27 at ff_hot).
      - The plan's ratio was a slip of arithmetic; the design is the formula.
        The measured steps are under 5% because the zero is not proportional
        to R1 alone.
-     - trim_step row, extracted core: 3.9 to 4.8%. Met, with little margin
+     - trim_step row, extracted core: 3.94 to 4.79%. Met, with little margin
        at ss_hot.
    * - V2
      - At the end of a run of ones at 1 uA, pre_out rises 0.49 V at ss_cold

@@ -5,9 +5,11 @@ TELOQ is a 50 Mb/s NRZ optical receiver front end, a hard macro on SKY130
 and gives a bit retimed on the system clock. The photocurrent integrates on
 the gate of a common-source preamplifier, a trimmed lead equalizer cancels
 the input pole, and a dark half-scale replica gives the slicing reference
-through a heavy low-pass. A PMOS-input post-amplifier drives a StrongARM
-latch, and a beta-multiplier bias and a small sequencer bring the macro up
-after power-down.
+through a heavy low-pass. A PMOS-input post-amplifier, whose second stage
+has a zero on the equalizer pole, drives a StrongARM latch, and a
+beta-multiplier bias and a small sequencer bring the macro up after
+power-down. The front-end core is drawn in Magic and simulated from its
+extraction.
 
 ```
  pd_in (photodiode cathode)
@@ -25,27 +27,31 @@ after power-down.
 
 ## Results
 
-The table below lists the main figures of the first cut, all from the
-schematic (no block is drawn yet), from the sign-off run of `.ci/run` at the
-four corners of the specification. Noise figures are estimates from .noise.
+The table below lists the main figures from one whole sign-off run of
+`.ci/run` in a clean clone, at the four corners of the specification, with
+the front-end core extracted (capacitance) and every other block as its
+schematic. Noise figures are estimates from .noise.
 
 | Row | Limit | tt | Worst corner | Met |
 |---|---|---|---|---|
-| Effective input noise (estimate from .noise) | 6 nA rms | 4.44 | 7.03 at ff_hot | tt, ss_hot |
-| Eye at 0.2 uA after trim | 70% | 89.7% | 82.5% at ss_hot | all corners |
-| Eye at 1 uA after trim | 50% | 85.3% | 76.3% at ss_cold | all corners |
-| Trim range, shortest and longest zero | 70%, 130% | 55.6%, 158% | 65.5% at ss_hot, 136% at ff_hot | all corners |
-| Largest trim step | 5% | 3.6% | 4.33% at ss_cold | all corners |
-| Bit errors, PRBS7 at 0.2 and 1 uA | 0 | 0 | 65 at ss_hot | tt, ff_hot |
-| Wake-up to correct bits | 2 us | 1.27 us | over 3.4 us at ss_cold, ss_hot | tt, ff_hot |
-| Power at tt | 2 mW | 1.78 mW | | tt |
+| Effective input noise (estimate from .noise) | 6 nA rms | 4.44 | 5.32 at ff_hot | all corners |
+| Eye at 0.2 uA after trim | 70% | 95.5% | 95.1% at ss_cold | all corners |
+| Eye at 1 uA after trim | 50% | 91.7% | 86.5% at ss_cold | all corners |
+| Trim range, shortest and longest zero | 70%, 130% | 45.4%, 157% | 53.8% at ss_hot, 137% at ff_hot | all corners |
+| Largest trim step | 5% | 3.94% | 4.79% at ss_hot | all corners |
+| Bit errors, PRBS7 at 0.2 and 1 uA | 0 | 0 | 0, and 0 in ten mismatch seeds | all corners |
+| Wake-up to correct bits | 2 us | 1.37 us | 1.55 us at ss_hot | all corners |
+| Power at tt | 2 mW | 1.87 mW | | tt |
 | Power-down current at 85 C | 2 uA | 0.019 uA | 0.10 uA at ff_hot | all corners |
-| Bias start-up | 500 ns | 215 ns | 215 ns at tt | all corners |
+| Bias start-up | 500 ns | 214 ns | 214 ns at tt | all corners |
 | Bias loop gain | 0.9 | 0.59 | 0.62 at ff_hot | all corners |
+| Phase margin of the vb_in and DAC loops | 45 deg | 65.9 | 62.7 at ff_hot | all corners |
+| Trim coverage of the drawn core | 30% | 53.9% | 39.7% at ff_hot | all corners |
 
-Rows that are not met, and parts that are not built yet, stand in
-`signoff/pending` with their reason. The datasheet (`doc/datasheet.rst`) has
-every figure with the bench that made it.
+The drawn core has no DRC error and matches its schematic. Rows that are not
+met, and parts that are not built yet, stand in `signoff/pending` with their
+reason. The datasheet (`doc/datasheet.rst`) has every figure with the bench
+that made it.
 
 ## Use
 
@@ -53,7 +59,10 @@ On a fresh machine, from the repository root:
 
 ```
 make receive        # trims the macro and receives PRBS7 at the typical corner
-make check          # builds netlists and the logic model, then runs the tests
+make check          # builds netlists, the logic model and the core's GDS, then runs the tests
+make layout         # draws fe_core in Magic: build/layout/fe_core.gds
+make crossings      # each block's shortest bench at the corners that cross the ranges
+make plots          # datasheet figures from the last sign-off run (needs matplotlib)
 ```
 
 `make receive` runs the function bench at the typical corner and prints the
@@ -62,8 +71,8 @@ trim codes, the bit errors at 0.2 and 1 uA and the margin at the latch input.
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine
-(`signoff help`), together with ngspice 45, xschem, Icarus Verilog and the
-SKY130 kit under `$PDK_ROOT`. `.ci/run` builds everything from source, runs
+(`signoff help`), together with ngspice 45, xschem, Icarus Verilog, Magic,
+Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. `.ci/run` builds everything from source, runs
 `make check` and then `signoff run` on every configuration in `signoff/`.
 Only a last line of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN
 means that everything that failed is on the pending list.
@@ -77,6 +86,7 @@ means that everything that failed is on the pending list.
 | benches/ | ngspice decks and the scripts of command benches |
 | trim/ | production trim and the measurements (Python) |
 | rtl/, tb/ | the sequencer and its Icarus testbenches |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | pytest of the trim and measurement code |
+| layout/ | the Magic Tcl script that draws fe_core |
+| signoff/ | sign-off configurations, locked limits, the pending list, and the crossing corners (signoff/crossings/, not a sign-off) |
+| tests/ | pytest of the trim and measurement code, and the planted faults (tests/faults/) |
 | doc/ | datasheet, design review table and design notes |
