@@ -243,6 +243,16 @@ proc tap {kind x1 y1 x2 y2 {metal 1}} {
     }
 }
 
+# N-tap at a PMOS row's end on its vdd track, and the gate bar to its net
+proc row_ties {bars gate row_end y height vdd_y} {
+    tap n [expr {$row_end + 0.6}] $y [expr {$row_end + 1.1}] [expr {$y + $height}]
+    via1 [expr {$row_end + 0.85}] $vdd_y
+    track vdd $vdd_y [expr {$row_end + 1.05}]
+    lassign [dict get $bars $gate/t] b1 b2 bar_y
+    via1 [expr {$b1 + 0.145}] $bar_y
+    track $gate $bar_y [expr {$b1 + 0.3}]
+}
+
 # ----------------------------------------------------------------------------
 # Poly resistor, vertical, with contact heads of 2.16 um
 # ----------------------------------------------------------------------------
@@ -409,14 +419,9 @@ lappend nets vdd
 lappend gates {{} dr}
 set bars [mos p $device_x $y 4.0 1.0 $nets $gates {pre_out 25.0 vdd 26.5 rep_pre 28.0}]
 set row_end [expr {$device_x + 32 * 1.45 + 0.45}]
-tap n [expr {$row_end + 0.6}] $y [expr {$row_end + 1.1}] [expr {$y + 4.0}]
-via1 [expr {$row_end + 0.85}] 26.5
-track vdd 26.5 [expr {$row_end + 1.05}]
+row_ties $bars vbpf $row_end $y 4.0 26.5
 track pre_out 25.0 $row_end
 track rep_pre 28.0 $row_end
-lassign [dict get $bars vbpf/t] b1 b2 bar_y
-via1 [expr {$b1 + 0.145}] $bar_y
-track vbpf $bar_y [expr {$b1 + 0.3}]
 
 # ----------------------------------------------------------------------------
 # Power-down switches MSW and MSWR
@@ -427,14 +432,9 @@ set nets {vdd rg_top vdd rg_top vdd rg_top vdd rg_top_r vdd rg_top_r}
 set gates [lrepeat 9 {pd t}]
 set bars [mos p $device_x $y 10.0 0.35 $nets $gates {vdd 32.0 rg_top 34.5 rg_top_r 37.0}]
 set row_end [expr {$device_x + 9 * 0.8 + 0.45}]
-tap n [expr {$row_end + 0.6}] $y [expr {$row_end + 1.1}] [expr {$y + 10.0}]
-via1 [expr {$row_end + 0.85}] 32.0
-track vdd 32.0 [expr {$row_end + 1.05}]
+row_ties $bars pd $row_end $y 10.0 32.0
 track rg_top 34.5 $row_end
 track rg_top_r 37.0 $row_end
-lassign [dict get $bars pd/t] b1 b2 bar_y
-via1 [expr {$b1 + 0.145}] $bar_y
-track pd $bar_y [expr {$b1 + 0.3}]
 
 # ----------------------------------------------------------------------------
 # Bias filter capacitor CB
@@ -443,12 +443,7 @@ track pd $bar_y [expr {$b1 + 0.3}]
 set y 43.5
 set bars [mos p $device_x $y 10.0 10.0 {vdd vdd vdd} {{vbpf t} {vbpf t}} {vdd 44.5}]
 set row_end [expr {$device_x + 2 * 10.45 + 0.45}]
-tap n [expr {$row_end + 0.6}] $y [expr {$row_end + 1.1}] [expr {$y + 10.0}]
-via1 [expr {$row_end + 0.85}] 44.5
-track vdd 44.5 [expr {$row_end + 1.05}]
-lassign [dict get $bars vbpf/t] b1 b2 bar_y
-via1 [expr {$b1 + 0.145}] $bar_y
-track vbpf $bar_y [expr {$b1 + 0.3}]
+row_ties $bars vbpf $row_end $y 10.0 44.5
 
 rect nwell [expr {$device_x - 0.5}] 20.8 [expr {$device_x + 49.0}] 55.0
 
