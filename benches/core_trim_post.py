@@ -42,13 +42,8 @@ def main():
     tau_input = equalizer.single_pole(*complex_table(spice.table(folder / "input.txt")))
     blocks = code_blocks(spice.table(folder / "codes.txt"))
     zeros = [equalizer.lead_lag(*complex_table(block))[0] for block in blocks]
-    reach, low, high, step = coverage(tau_input, zeros)
-    print("zero by code, % of the input time constant: "
-          + " ".join(f"{100 * tau / tau_input:.1f}" for tau in zeros))
-    print(f"tau_input_ns = {tau_input * 1e9:.2f}")
-    print(f"tau_low_pct = {low:.2f}")
-    print(f"tau_high_pct = {high:.2f}")
-    print(f"step_max_pct = {step:.2f}")
+    reach = coverage(tau_input, zeros)[0]
+    print("\n".join(equalizer.range_lines(tau_input, zeros)))
     print(f"coverage_pct = {reach:.2f}")
 
 

@@ -39,13 +39,7 @@ def main():
     _, _, folder = spice.environment()
     tau_input = equalizer.single_pole(*complex_table(folder / "input.txt"))
     zeros = [equalizer.lead_lag(*complex_table(folder / f"code_{code}.txt"))[0] for code in range(32)]
-    low, high, step = equalizer.trim_range(tau_input, zeros)
-    print("zero by code, % of the input time constant: "
-          + " ".join(f"{100 * tau / tau_input:.1f}" for tau in zeros))
-    print(f"tau_input_ns = {tau_input * 1e9:.2f}")
-    print(f"tau_low_pct = {low:.2f}")
-    print(f"tau_high_pct = {high:.2f}")
-    print(f"step_max_pct = {step:.2f}")
+    print("\n".join(equalizer.range_lines(tau_input, zeros)))
 
 
 if __name__ == "__main__":

@@ -116,3 +116,14 @@ def trim_range(tau_input, tau_zeros):
         raise ValueError("time constants must be positive, with two codes at least")
     percent = 100 * zeros / tau_input
     return float(percent.min()), float(percent.max()), float(np.abs(np.diff(percent)).max())
+
+
+def range_lines(tau_input, tau_zeros):
+    """The zero of every code and the range figures, as a bench prints them."""
+    low, high, step = trim_range(tau_input, tau_zeros)
+    return ["zero by code, % of the input time constant: "
+            + " ".join(f"{100 * tau / tau_input:.1f}" for tau in tau_zeros),
+            f"tau_input_ns = {tau_input * 1e9:.2f}",
+            f"tau_low_pct = {low:.2f}",
+            f"tau_high_pct = {high:.2f}",
+            f"step_max_pct = {step:.2f}"]
