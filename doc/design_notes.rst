@@ -434,4 +434,5 @@ but the postamp noise at ff_hot_rc_high (4.60 nV/rtHz, see 4.12). At
 ff_cold_rc_high the trim's AC sweep stopped: an operating point inside the
 one-session sweep of the 32 codes fell back to a transient one. The sweep now
 runs every code on its own from its own starting point when that happens, and
-the wake bench then gave the figures in the table.
+the wake bench then gave the figures in the table. tests/test_ac_sweep.py
+keeps that case: a sweep session that fails sends each code to its own run.
