@@ -35,7 +35,7 @@ def main():
                     f"wrdata code_{code}.txt hr hi",
                     "destroy all"]
     procedure.small_signal("trim_range", "trim range, AC of the input node and every code", vdd, 0,
-                           procedure.SLICE_ZERO + 11, control)
+                           procedure.CENTRE_CODE, control)
     _, _, folder = spice.environment()
     tau_input = equalizer.single_pole(*complex_table(folder / "input.txt"))
     zeros = [equalizer.lead_lag(*complex_table(folder / f"code_{code}.txt"))[0] for code in range(32)]
