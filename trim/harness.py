@@ -46,7 +46,7 @@ def light_pwl(bits, amplitudes, start):
             level = target
     points.append((start + len(bits) * BIT_TIME + LIGHT_EDGE, level))
     text = " ".join(f"{t:.6g} {i:.6g}" for t, i in points)
-    return "iph pd_in 0 dc 0 ac 1 pwl(" + text + ")"
+    return f"{AC_LIGHT} pwl({text})"
 
 
 def circuit(vdd, eq_code, slice_code, light=AC_LIGHT, sample_delay=10e-9,

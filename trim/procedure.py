@@ -442,7 +442,7 @@ class Pattern:
         data = spice.table(folder / "transient.txt")
         if data.shape[1] != 2 * (2 + len(extra)):
             raise spice.SimulationError("transient.txt is garbled")
-        extras = {name: data[:, 5 + 2 * k] for k, name in enumerate(extra)}
+        extras = {vector: data[:, 5 + 2 * k] for k, vector in enumerate(extra)}
         return data[:, 0], data[:, 1], data[:, 3], extras
 
     def isolated(self, times, signal, name, delay):
