@@ -7,8 +7,8 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists check clean receive plots crossings
-all: netlists logic layout
+.PHONY: all netlists check clean receive plots crossings records
+all: netlists logic layout model
 
 include rtl/logic.mk
 
@@ -40,6 +40,19 @@ $(LAYOUT_GDS): layout/fe_core.tcl
 	@test -s $@ || { echo "no GDS written, see $(@D)/fe_core.log"; exit 1; }
 
 # ----------------------------------------------------------------------------
+# Channel model
+# ----------------------------------------------------------------------------
+
+MODEL_OSDI := build/model/teloq_channel.osdi
+
+.PHONY: model
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/teloq_channel.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
@@ -47,7 +60,7 @@ check: all
 	python3 -m pytest -q tests
 
 clean:
-	rm -rf build/xschem build/logic build/layout
+	rm -rf build/xschem build/logic build/layout build/model
 
 # the macro receiving PRBS7 at the typical corner
 receive: all
@@ -62,6 +75,14 @@ crossings: all
 	    >build/crossings/$$bench.txt 2>&1 || { cat build/crossings/$$bench.txt; exit 1; }; \
 	  cat build/crossings/$$bench.txt; \
 	done
+
+# the channel model's long records at the typical corner, outside the sign-off
+records: all
+	@mkdir -p build/records
+	signoff sim signoff/records/records.toml records --corner tt --samples 0 --out build/records/run \
+	  >build/records/records.txt 2>&1 || { cat build/records/records.txt; exit 1; }
+	cp build/records/run/spec/records/tt/command.log build/records/records.log
+	grep ' = ' build/records/records.log
 
 # datasheet figures from the last sign-off run (needs matplotlib)
 plots:

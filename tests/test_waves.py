@@ -59,3 +59,30 @@ def test_mean_outside_the_wave_fails():
         waves.mean_over(TIMES, TIMES, 9e-6, 11e-6)
     with pytest.raises(ValueError, match="outside"):
         waves.mean_over(TIMES, TIMES, 3e-6, 2e-6)
+
+
+def test_rising_edges_of_a_clock():
+    clock = np.where((TIMES % 1e-6) >= 0.5e-6, 1.8, 0.0)
+    edges = waves.rising_edges(TIMES, clock, 0.9)
+    assert edges.size == 10
+    assert edges[0] == pytest.approx(0.5e-6, abs=2e-9)
+    assert np.allclose(np.diff(edges), 1e-6, atol=2e-9)
+
+
+def test_falling_edges_are_not_rising_ones():
+    edges = waves.rising_edges(TIMES, pulse(1e-6, 3e-6), 0.9)
+    assert edges.size == 1
+    assert edges[0] == pytest.approx(1e-6, abs=2e-9)
+
+
+def test_nearest_edges_in_both_orders():
+    edges = np.array([1.0, 2.0, 3.0])
+    assert list(waves.nearest_edges(edges, [2.9, 1.1], 0.2)) == [3.0, 1.0]
+    assert list(waves.nearest_edges(edges, [1.1, 2.9], 0.2)) == [1.0, 3.0]
+
+
+def test_instant_with_no_edge_fails():
+    with pytest.raises(ValueError):
+        waves.nearest_edges(np.array([1.0, 2.0]), [1.5], 0.2)
+    with pytest.raises(ValueError):
+        waves.nearest_edges(np.array([]), [1.0], 0.2)

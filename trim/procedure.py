@@ -432,16 +432,16 @@ class Pattern:
             f"tran 0.2n {self.stop:.6g} 0 0.5n",
             f"let latch = {LATCH}",
             "let out = v(dout)",
-            "wrdata transient.txt latch out" + "".join(" " + e for e in extra)])
+            f"wrdata {name}_wave.txt latch out" + "".join(" " + e for e in extra)])
         title = f"{name}, PRBS7 transient"
         if held:
             spice.seeded_run(name, title, [body, body + harness.TIGHT], body, control, minutes=30)
         else:
             spice.run(name, spice.deck(title, body, control), minutes=30)
         _, _, folder = spice.environment()
-        data = spice.table(folder / "transient.txt")
+        data = spice.table(folder / f"{name}_wave.txt")
         if data.shape[1] != 2 * (2 + len(extra)):
-            raise spice.SimulationError("transient.txt is garbled")
+            raise spice.SimulationError(f"{name}_wave.txt is garbled")
         extras = {vector: data[:, 5 + 2 * k] for k, vector in enumerate(extra)}
         return data[:, 0], data[:, 1], data[:, 3], extras
 

@@ -1,0 +1,67 @@
+# ============================================================================
+# channel.py                   transients of the channel model
+# ============================================================================
+
+import numpy as np
+
+from trim import eye, harness, spice, waves
+
+# the clock edge nearest each bit must lie within a quarter bit of its instant
+EDGE_TOLERANCE = harness.BIT_TIME / 4
+
+
+def clock_source(vdd, sample_delay):
+    delay = sample_delay % harness.BIT_TIME
+    high = harness.BIT_TIME / 2 - harness.EDGE
+    return (f"vclk clk_pin 0 pulse(0 {vdd:g} {delay:.6g} {harness.EDGE:g} {harness.EDGE:g} {high:.6g} "
+            f"{harness.BIT_TIME:g})\nrclk clk_pin clk 100\ncclk clk 0 5f")
+
+
+def simulate(name, params, light, stop, vdd, sample_delay, noise=None, seed=1):
+    """Latch input of the model and its clock, on the same light as the transistors.
+
+    noise holds source lines added at the input node, if any, and seed starts
+    ngspice's random generator for them.
+    """
+    lines = [
+        f"* {name}, channel model",
+        params.model_card("channel"),
+        "nchannel pd_in lat_p lat_n 0 channel",
+        light,
+        clock_source(vdd, sample_delay),
+    ]
+    if noise:
+        lines.append(noise)
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"set rndseed={seed}",
+        f"tran 0.2n {stop:.6g} 0 0.5n",
+        "let latch = v(lat_p) - v(lat_n)",
+        f"wrdata {name}_wave.txt latch v(clk)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    spice.run(name, "\n".join(lines), minutes=30)
+    _, _, folder = spice.environment()
+    data = spice.table(folder / f"{name}_wave.txt")
+    if data.shape[1] != 4:
+        raise spice.SimulationError(f"{name}_wave.txt is garbled")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def sampled(times, signal, clock, vdd, start, count, sample_delay):
+    """The signal at the clock's rising edge that belongs to each bit."""
+    edges = waves.rising_edges(times, clock, vdd / 2)
+    wanted = harness.sample_times(start, count, sample_delay)
+    return np.interp(waves.nearest_edges(edges, wanted, EDGE_TOLERANCE), times, signal)
+
+
+def eye_at_edges(pattern, times, signal, clock, vdd, sample_delay, isolated, prbs):
+    """Eye opening over the isolated pulse, each bit taken at its clock edge."""
+    iso = pattern.section(isolated)
+    baseline, peak = sampled(times, signal, clock, vdd, iso.start - harness.BIT_TIME, 2, sample_delay)
+    section = pattern.section(prbs)
+    values = sampled(times, signal, clock, vdd, section.start, section.bits.size, sample_delay)
+    return eye.eye_opening(values, section.bits, peak, baseline)
