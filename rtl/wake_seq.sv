@@ -37,11 +37,22 @@ module wake_seq #(
   // gated_clk free of glitches. pd is asynchronous here, and a runt pulse
   // on its release can only reach the first synchroniser stage, because
   // every other flop is still held in reset.
+  // The OpenROAD flow defines OPENROAD_CLKGATE and maps the gate onto the
+  // library's integrated cell (sky130_fd_sc_hd__dlclkp), which is the same
+  // latch and AND. Icarus and d_cosim simulate the latch below.
+`ifdef OPENROAD_CLKGATE
+  OPENROAD_CLKGATE clock_gate (
+    .CK  (clk),
+    .E   (~pd),
+    .GCK (gated_clk)
+  );
+`else
   always_latch begin
     if (!clk) clock_enable = ~pd;
   end
 
   assign gated_clk = clk & clock_enable;
+`endif
 
   // always_comb runs once at time zero, so a reset held from power-up is
   // seen as an edge in simulation, where the gated clock would not clear it.

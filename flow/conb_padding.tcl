@@ -1,0 +1,7 @@
+# ============================================================================
+# conb_padding.tcl             spacing of tie cells before legalisation
+# ============================================================================
+
+# A conb_1 that abuts some cells breaks the kit's npc.2 rule, so it is padded
+# by one site on each side before every detailed placement
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
