@@ -7,7 +7,7 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists check clean receive plots crossings
+.PHONY: all netlists check clean receive plots crossings flow
 all: netlists logic layout
 
 include rtl/logic.mk
@@ -47,7 +47,11 @@ check: all
 	python3 -m pytest -q tests
 
 clean:
-	rm -rf build/xschem build/logic build/layout
+	rm -rf build/xschem build/logic build/layout build/flow
+
+# wake_seq through the OpenROAD flow, with its slack and violations
+flow:
+	python3 benches/logic_flow.py build/flow
 
 # the macro receiving PRBS7 at the typical corner
 receive: all
