@@ -21,7 +21,12 @@ orfs=(make --no-print-directory -f "$FLOW_HOME/Makefile"
       DESIGN_CONFIG="$root/flow/wake_seq.mk" WORK_HOME="$work")
 
 "${orfs[@]}" finish
-"${orfs[@]}" drc
+
+# KLayout's DRC runs on one thread, from a run-time copy of the platform's deck
+deck="$work/sky130hd_one_thread.lydrc"
+sed 's/^threads([0-9]*)/threads(1)/' "$FLOW_HOME/platforms/sky130hd/drc/sky130hd.lydrc" >"$deck"
+grep -q '^threads(1)$' "$deck" || { echo "no threads() line in $deck" >&2; exit 1; }
+"${orfs[@]}" drc KLAYOUT_DRC_FILE="$deck"
 
 # Worst slack at each corner from the final database
 "${orfs[@]}" run RUN_SCRIPT="$root/flow/slack.tcl" RUN_LOG_NAME_STEM=6_corner_slack
