@@ -102,8 +102,9 @@ def noise_record(vdd, params, trim):
     white, squared, ieff, error = input_noise(vdd, trim.eq_code, trim.slice_code)
     sigma_current = np.sqrt(white / (2 * NOISE_STEP))
     sigma_voltage = np.sqrt(squared / NOISE_COUPLING**2 / (2 * NOISE_STEP))
-    print(f"input noise: {np.sqrt(white) * 1e12:.3f} pA/rtHz white and {np.sqrt(squared) * 1e21:.3f} "
-          f"fA/rtHz per Hz, within {error:.1%} from 1 to 100 MHz; Personick {ieff * 1e9:.2f} nA")
+    top = np.sqrt(squared) * 2 * np.pi * NOISE_BAND[1]
+    print(f"input noise: {np.sqrt(white) * 1e12:.3f} pA/rtHz white and an f^2 part of {top * 1e12:.3f} pA/rtHz "
+          f"at {NOISE_BAND[1] / 1e6:.0f} MHz, within {error:.1%} from 1 to 100 MHz; Personick {ieff * 1e9:.2f} nA")
 
     bits = np.tile(eye.prbs7(127), NOISE_BITS // 127)
     pattern = procedure.Pattern([("lead", QUIET, 0.0), ("long", bits, procedure.SENSITIVITY)],

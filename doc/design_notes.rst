@@ -436,3 +436,46 @@ one-session sweep of the 32 codes fell back to a transient one. The sweep now
 runs every code on its own from its own starting point when that happens, and
 the wake bench then gave the figures in the table. tests/test_ac_sweep.py
 keeps that case: a sweep session that fails sends each code to its own run.
+
+5. Channel model
+================
+
+5.1 Reference coupling loaded eq_out twice
+------------------------------------------
+
+ref follows eq_out by about 2% above 1 MHz, through the post-amplifier's
+input pair (half its Cgs against the 20 pF filter). The first model drew this
+as a capacitor from eq to ref, which also loaded eq with 0.43 pF that the
+fitted eq_out capacitance already held. The model's channel was then 12%
+slow at 50 MHz, and its eye at 0.2 uA was 92.4% against 95.2% on the
+transistors (model bench at tt, fe_core extracted). The coupling is now a
+current into ref alone, and the model's AC matches the fitted equations to
+0.4%; the eye error fell to 0.37 points.
+
+5.2 Reference fit below the filter's corner
+-------------------------------------------
+
+A complex fit of ref over eq_out gave a negative time constant, because the
+replica adds its own share of vb_in's movement to ref below the filter's
+corner, and the input pair's tail delays the coupled part by a few degrees
+above it. The fit now takes the plateau's magnitude from 1 to 10 MHz and the
+corner where the magnitude falls to 0.707 of it.
+
+5.3 Dark level of the model
+---------------------------
+
+The divider of R1 and R2 has a DC ratio of 0.0566 at the operating point but
+0.0561 in AC, because the poly resistors' voltage coefficient bends the large
+signal ratio. The model's dark level at the latch input was 4.7 mV below the
+transistors'. R2 now returns to a small offset (0.3 mV at tt) in the model, so
+that eq's dark level is the operating point's.
+
+5.4 Model fault
+---------------
+
+With C1 and C1R drawn 15.22 um a side (the planted fault), the model bench
+reads C1 as 0.47 pF rather than 0.94 pF from the extracted netlist, the trim
+takes the last code (31), and the eye at 0.2 uA falls to 81.6% on the
+transistors and 81.2% on the model (model bench at tt, run by hand on a
+patched copy). trim_high is 78.3% and fails, which is the row that the fault
+entry names.
