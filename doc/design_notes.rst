@@ -479,3 +479,38 @@ takes the last code (31), and the eye at 0.2 uA falls to 81.6% on the
 transistors and 81.2% on the model (model bench at tt, run by hand on a
 patched copy). trim_high is 78.3% and fails, which is the row that the fault
 entry names.
+
+6. Sequencer logic
+==================
+
+6.1 Worst slack for each corner
+-------------------------------
+
+This OpenROAD's report_worst_slack has no -corner option (STA-0562), so the
+flow's slack script asks sta::worst_slack for each corner of the final
+database in turn. The logic_flow bench reads the two corners' figures from
+that report and fails when either is missing.
+
+6.2 Constant arrays in Icarus
+-----------------------------
+
+Icarus 13 refuses an unpacked array as a localparam, so the testbench's
+table of pd phases is a variable that is filled at time zero.
+
+6.3 Latch model on the wrong clock
+----------------------------------
+
+In a one-off run of the routed netlist with the kit's functional cell models
+and 50 ps unit delays, lat_en was still high at a clock edge 0.1 ns after pd
+rose, and the testbench's latch model counted a decision that the reference
+did not. In the macro the latch is clocked by clk gated with pd (the and2b
+cell), so the model now decides on that clock. RTL results did not change,
+and the routed netlist then passed the testbench with no failure.
+
+6.4 Fault runs cost a whole sign-off
+------------------------------------
+
+signoff run --only faults first runs every row on a clean copy, at least
+15 minutes, so the logic fault was also checked by hand: with the patch
+applied to a copy, the logic bench printed 9335 failures and no unknown
+output.

@@ -91,7 +91,11 @@ datasheet quotes.
      - A single-gm model cannot agree within 5 points.
      - major
      - Model preamp as its large-signal transfer.
-     - Not built yet; model_agreement is listed as pending.
+     - The model's preamp is a fifth-order polynomial fitted to a DC sweep
+       of the photocurrent to 1.6 uA (64 mV of gate drop) at the corner, with
+       Cgd from the gate to the preamp output as its Miller term. model
+       bench at tt: eye at 0.2 uA 95.58% on the model against 95.21% on the
+       transistors, 0.37 points (at most 5). Met.
    * - R9
      - The slicing DAC cannot reach its range.
      - minor
@@ -325,7 +329,10 @@ budget (4.68 nA at tt and 5.27 at ff_hot).
      - major
      - The model must carry the zero and its pole, extracted from the
        postamp's AC at each corner.
-     - model_agreement, pending with the model.
+     - The model's post-amplifier has a zero at 24.2 MHz, poles at 45.2,
+       141 and 423 MHz and a right half-plane zero at 1.09 GHz, fitted
+       within 0.1% to its AC in the macro at tt. model_agreement 0.37
+       points. Met.
    * - V5
      - Count 30 to 50 is 2.5 settle time constants, not five.
      - major

@@ -47,10 +47,15 @@ schematic. Noise figures are estimates from .noise.
 | Bias loop gain | 0.9 | 0.59 | 0.62 at ff_hot | all corners |
 | Phase margin of the vb_in and DAC loops | 45 deg | 65.9 | 62.7 at ff_hot | all corners |
 | Trim coverage of the drawn core | 30% | 53.9% | 39.7% at ff_hot | all corners |
+| Model eye against the transistors, 0.2 uA | 5 points | @@MODEL@@ | | tt |
+| Sequencer setup and hold slack, routed | 0 ns | @@SETUP@@, @@HOLD@@ | slow and fast Liberty, 5% derate | both |
+| Route and DRC violations of the sequencer | 0 | @@ROUTE@@ | | |
 
-The drawn core has no DRC error and matches its schematic. Rows that are not
-met, and parts that are not built yet, stand in `signoff/pending` with their
-reason. The datasheet (`doc/datasheet.rst`) has every figure with the bench
+The drawn core has no DRC error and matches its schematic, and every planted
+fault is caught. The model row compares the Verilog-A channel model, with its
+parameters extracted from block runs, against the transistors. The one row
+that is not met, a project row of the post-amplifier's noise, stands in
+`signoff/pending` with its best figure and reason. The datasheet (`doc/datasheet.rst`) has every figure with the bench
 that made it.
 
 ## Use
@@ -61,7 +66,10 @@ On a fresh machine, from the repository root:
 make receive        # trims the macro and receives PRBS7 at the typical corner
 make check          # builds netlists, the logic model and the core's GDS, then runs the tests
 make layout         # draws fe_core in Magic: build/layout/fe_core.gds
+make model          # compiles the channel model to build/model/teloq_channel.osdi
+make flow           # wake_seq through the OpenROAD flow, with slack and violations
 make crossings      # each block's shortest bench at the corners that cross the ranges
+make records        # the channel model's long records at the typical corner
 make plots          # datasheet figures from the last sign-off run (needs matplotlib)
 ```
 
@@ -71,8 +79,9 @@ trim codes, the bit errors at 0.2 and 1 uA and the margin at the latch input.
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine
-(`signoff help`), together with ngspice 45, xschem, Icarus Verilog, Magic,
-Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. `.ci/run` builds everything from source, runs
+(`signoff help`), together with ngspice 45, OpenVAF, xschem, Icarus Verilog,
+Magic, Netgen, KLayout, OpenROAD and Yosys, OpenROAD-flow-scripts under
+`$FLOW_HOME` and the SKY130 kit under `$PDK_ROOT`. `.ci/run` builds everything from source, runs
 `make check` and then `signoff run` on every configuration in `signoff/`.
 Only a last line of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN
 means that everything that failed is on the pending list.
@@ -85,8 +94,10 @@ means that everything that failed is on the pending list.
 | spice/ | the macro netlist and the sequencer's co-simulation wrappers |
 | benches/ | ngspice decks and the scripts of command benches |
 | trim/ | production trim and the measurements (Python) |
+| model/ | the Verilog-A channel model and its parameter extraction |
 | rtl/, tb/ | the sequencer and its Icarus testbenches |
+| flow/ | the OpenROAD flow of the sequencer and its report reader |
 | layout/ | the Magic Tcl script that draws fe_core |
-| signoff/ | sign-off configurations, locked limits, the pending list, and the crossing corners (signoff/crossings/, not a sign-off) |
-| tests/ | pytest of the trim and measurement code, and the planted faults (tests/faults/) |
+| signoff/ | sign-off configurations, locked limits, the pending list, the crossing corners (signoff/crossings/) and the model's long records (signoff/records/), neither a sign-off |
+| tests/ | pytest of the trim, model, flow and measurement code, inputs it writes (tests/cases/), and the planted faults (tests/faults/) |
 | doc/ | datasheet, design review table and design notes |
