@@ -24,6 +24,7 @@ from trim import equalizer, harness, procedure, spice  # noqa: E402
 
 import matplotlib  # noqa: E402
 matplotlib.use("Agg")
+import matplotlib.ticker  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 
 DOC = ROOT / "doc"
@@ -108,6 +109,8 @@ def noise_plot(spec):
     frequency, density = vectors["frequency"], vectors["inoise_spectrum"]
     figure, axis = plt.subplots(figsize=(6, 3.4))
     axis.loglog(frequency, np.sqrt(density) * 1e12, color="tab:blue")
+    axis.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axis.yaxis.set_minor_formatter(matplotlib.ticker.ScalarFormatter())
     axis.set_xlabel("frequency, Hz")
     axis.set_ylabel("input noise, pA/rtHz")
     axis.set_title(f"input noise density at tt, Personick {figure_of(spec, 'noise'):.2f} nA rms (estimate)")
