@@ -162,9 +162,11 @@ with their mismatch samples.
 
 A whole .ci/run in a clean clone with the extracted core, the new rows and
 both planted faults took 12.4 minutes on eight cores with nothing else
-running (733% of one CPU), with
-the confirming transient started awake, the noise bench trimming only the
-equalizer, and the supply-ramp wake run kept out of the mismatch samples.
+running (733% of one CPU), with the confirming transient started awake, the
+noise bench trimming only the equalizer, and the supply-ramp wake run kept
+out of the mismatch samples. With the model bench at tt, the sequencer's
+OpenROAD flow and all four planted faults, a whole .ci/run in a clean clone
+took 14.4 minutes on eight cores (101 CPU-minutes).
 
 2.7 Paths in control lines
 --------------------------

@@ -47,16 +47,17 @@ schematic. Noise figures are estimates from .noise.
 | Bias loop gain | 0.9 | 0.59 | 0.62 at ff_hot | all corners |
 | Phase margin of the vb_in and DAC loops | 45 deg | 65.9 | 62.7 at ff_hot | all corners |
 | Trim coverage of the drawn core | 30% | 53.9% | 39.7% at ff_hot | all corners |
-| Model eye against the transistors, 0.2 uA | 5 points | @@MODEL@@ | | tt |
-| Sequencer setup and hold slack, routed | 0 ns | @@SETUP@@, @@HOLD@@ | slow and fast Liberty, 5% derate | both |
-| Route and DRC violations of the sequencer | 0 | @@ROUTE@@ | | |
+| Model eye against the transistors, 0.2 uA | 5 points | 0.37 points | | tt |
+| Sequencer setup and hold slack, routed, 5% derate | 0 ns | 4.12 ns, 0.162 ns | hold 0.162 ns at the fast Liberty | slow and fast |
+| Route and DRC violations of the sequencer | 0 | 0 | | routed |
 
 The drawn core has no DRC error and matches its schematic, and every planted
 fault is caught. The model row compares the Verilog-A channel model, with its
 parameters extracted from block runs, against the transistors. The one row
 that is not met, a project row of the post-amplifier's noise, stands in
-`signoff/pending` with its best figure and reason. The datasheet (`doc/datasheet.rst`) has every figure with the bench
-that made it.
+`signoff/pending` with its best figure and reason. The datasheet
+(`doc/datasheet.rst`) has every figure with the bench that made it. The whole
+run took 14.4 minutes on eight cores.
 
 ## Use
 
