@@ -516,3 +516,12 @@ signoff run --only faults first runs every row on a clean copy, at least
 15 minutes, so the logic fault was also checked by hand: with the patch
 applied to a copy, the logic bench printed 9335 failures and no unknown
 output.
+
+5.5 Noise record not repeatable
+-------------------------------
+
+The long noisy run of the model gave 3.247 and 3.250 mV rms in two runs with
+the same seed. ngspice's trrandom draws its values while the deck is read,
+so a seed set in the control block came too late and each run drew its own.
+The model deck now sets the seed as an option line, and two runs of the deck
+gave identical waveforms.

@@ -25,6 +25,9 @@ def simulate(name, params, light, stop, vdd, sample_delay, noise=None, seed=1):
     """
     lines = [
         f"* {name}, channel model",
+        # trrandom draws its values while the deck is read, so a seed set in
+        # the control block comes too late
+        f".options seed={seed}",
         params.model_card("channel"),
         "nchannel pd_in lat_p lat_n 0 channel",
         light,
@@ -35,7 +38,6 @@ def simulate(name, params, light, stop, vdd, sample_delay, noise=None, seed=1):
     lines += [
         ".control",
         "set num_threads=1",
-        f"set rndseed={seed}",
         f"tran 0.2n {stop:.6g} 0 0.5n",
         "let latch = v(lat_p) - v(lat_n)",
         f"wrdata {name}_wave.txt latch v(clk)",

@@ -31,6 +31,9 @@ PROBES = {
     "lat_n": "v(xrx.lat_n)",
 }
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+# a fit further off than these is no model of its block, and stops the bench
+WORST_AC_FIT = 0.15
+WORST_DC_FIT = 5e-3
 
 
 class ExtractionError(RuntimeError):
@@ -181,6 +184,11 @@ def macro_runs(vdd, eq_code, slice_code, sweep_high=SWEEP_HIGH):
     return operating, frequency, ac, sweep
 
 
+def trusted(name, error, worst):
+    if not error <= worst:
+        raise ExtractionError(f"the {name} fit is off by {error:.3g}, more than {worst:g}")
+
+
 def band(frequency, limits):
     low, high = limits
     return (frequency >= low) & (frequency <= high)
@@ -220,6 +228,11 @@ def extract(vdd, eq_code, slice_code, sweep_high=SWEEP_HIGH):
     if left.size != 1 or right.size != 1 or np.any(post.poles_hz <= 0):
         raise ExtractionError("the post-amplifier fit is not one zero, one right-half-plane zero and three poles")
     limit = fit.limiter(sweep["eq"] - sweep["ref"], sweep["lat_p"] - sweep["lat_n"])
+    for name, result in (("equalizer", equalizer), ("preamplifier", preamp), ("input node", node),
+                         ("reference", reference), ("post-amplifier", post)):
+        trusted(name, result.error, WORST_AC_FIT)
+    trusted("preamplifier transfer", poly_error, WORST_DC_FIT)
+    trusted("post-amplifier limit", limit.error, WORST_DC_FIT)
 
     dc_fit = f"DC sweep of the light, 0 to {sweep_high * 1e6:.1f} uA, {run}"
     ac_fit = f"AC of the {run}"

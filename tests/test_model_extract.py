@@ -38,3 +38,11 @@ def test_parameters_keep_their_order_and_refuse_nan():
     assert params["gm"] == 4.7e-3
     with pytest.raises(extract.ExtractionError):
         params.add("r2", float("nan"), "ohm", "AC run")
+
+
+def test_a_fit_far_off_stops_the_bench():
+    extract.trusted("equalizer", 0.05, 0.15)
+    with pytest.raises(extract.ExtractionError):
+        extract.trusted("equalizer", 0.2, 0.15)
+    with pytest.raises(extract.ExtractionError):
+        extract.trusted("equalizer", float("nan"), 0.15)
