@@ -10,13 +10,6 @@ from trim import eye, harness, spice, waves
 EDGE_TOLERANCE = harness.BIT_TIME / 4
 
 
-def clock_source(vdd, sample_delay):
-    delay = sample_delay % harness.BIT_TIME
-    high = harness.BIT_TIME / 2 - harness.EDGE
-    return (f"vclk clk_pin 0 pulse(0 {vdd:g} {delay:.6g} {harness.EDGE:g} {harness.EDGE:g} {high:.6g} "
-            f"{harness.BIT_TIME:g})\nrclk clk_pin clk 100\ncclk clk 0 5f")
-
-
 def simulate(name, params, light, stop, vdd, sample_delay, noise=None, seed=1):
     """Latch input of the model and its clock, on the same light as the transistors.
 
@@ -31,7 +24,9 @@ def simulate(name, params, light, stop, vdd, sample_delay, noise=None, seed=1):
         params.model_card("channel"),
         "nchannel pd_in lat_p lat_n 0 channel",
         light,
-        clock_source(vdd, sample_delay),
+        harness.clock_source(vdd, sample_delay),
+        "rclk clk_pin clk 100",
+        "cclk clk 0 5f",
     ]
     if noise:
         lines.append(noise)

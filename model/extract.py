@@ -135,7 +135,7 @@ def capacitance(name, shapes):
         for copy in range(int(round(copies))):
             lines.append(f"xc{index}_{copy} top 0 {MIM} W={width:g} L={length:g}")
     lines += [".control", "set num_threads=1", "ac lin 1 1meg 1meg",
-              "echo cap $&i(vtest)", "let c = imag(i(vtest)) / (2 * pi * 1e6)",
+              "let c = imag(i(vtest)) / (2 * pi * 1e6)",
               "print c", ".endc", ".end", ""]
     log = spice.run(name, "\n".join(lines))
     match = re.search(r"^c\s*=\s*(\S+)", log, re.M)

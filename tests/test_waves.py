@@ -86,3 +86,7 @@ def test_instant_with_no_edge_fails():
         waves.nearest_edges(np.array([1.0, 2.0]), [1.5], 0.2)
     with pytest.raises(ValueError):
         waves.nearest_edges(np.array([]), [1.0], 0.2)
+
+
+def test_nearest_of_a_single_edge():
+    assert list(waves.nearest_edges(np.array([2.0]), [1.9, 2.1], 0.2)) == [2.0, 2.0]

@@ -49,11 +49,16 @@ def light_pwl(bits, amplitudes, start):
     return f"{AC_LIGHT} pwl({text})"
 
 
+def clock_source(vdd, sample_delay):
+    """Clock pulse whose rising edges fall on t = k * 20 ns + sample_delay."""
+    delay = sample_delay % BIT_TIME
+    high = BIT_TIME / 2 - EDGE
+    return f"vclk clk_pin 0 pulse(0 {vdd:g} {delay:.6g} {EDGE:g} {EDGE:g} {high:.6g} {BIT_TIME:g})"
+
+
 def circuit(vdd, eq_code, slice_code, light=AC_LIGHT, sample_delay=10e-9,
             pd_wave=None, supply_wave=None, clock=True):
     """Fixture netlist; the clock's rising edges fall on t = k * 20 ns + sample_delay, or it is held low."""
-    delay = sample_delay % BIT_TIME
-    high = BIT_TIME / 2 - EDGE
     supply = supply_wave or f"dc {vdd:g}"
     pd_source = pd_wave or f"pwl(0 {vdd:g} {PD_RELEASE:g} {vdd:g} {PD_RELEASE + 200e-12:g} 0)"
     lines = [
@@ -68,8 +73,7 @@ def circuit(vdd, eq_code, slice_code, light=AC_LIGHT, sample_delay=10e-9,
         light,
         "",
         "* clock and power-down through their source impedance",
-        f"vclk clk_pin 0 pulse(0 {vdd:g} {delay:.6g} {EDGE:g} {EDGE:g} {high:.6g} {BIT_TIME:g})" if clock
-        else "vclk clk_pin 0 dc 0",
+        clock_source(vdd, sample_delay) if clock else "vclk clk_pin 0 dc 0",
         "rclk clk_pin clk 100",
         f"vpd pd_pin 0 {pd_source}",
         "rpd pd_pin pd 1k",

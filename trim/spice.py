@@ -74,9 +74,9 @@ def run(name, text, minutes=20, strict_op=False):
     path = folder / f"{name}.sp"
     path.write_text(text.replace("$ROOT", str(ROOT)))
     # signoff's own start-up file loads the compiled model, so it is never shadowed
-    given = Path(os.environ.get("SPICE_USERINIT_DIR", "/nonexistent")) / ".spiceinit"
+    given = os.environ.get("SPICE_USERINIT_DIR")
     init = folder / ".spiceinit"
-    if not given.is_file() and not init.exists():
+    if not (given and (Path(given) / ".spiceinit").is_file()) and not init.exists():
         init.write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\nset numdgt=10\n")
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,

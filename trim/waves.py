@@ -57,8 +57,6 @@ def nearest_edges(edges, wanted, tolerance):
     index = np.clip(np.searchsorted(edges, wanted), 1, edges.size - 1)
     before, after = edges[index - 1], edges[index]
     chosen = np.where(np.abs(wanted - before) <= np.abs(after - wanted), before, after)
-    if edges.size == 1:
-        chosen = np.full(wanted.shape, edges[0])
     if np.any(np.abs(chosen - wanted) > tolerance):
         raise ValueError("an instant has no edge within the tolerance")
     return chosen
