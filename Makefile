@@ -70,14 +70,22 @@ flow:
 receive: all
 	signoff sim signoff/teloq.toml function --corner tt --samples 0
 
-# block benches at the crossings of the ranges, outside the sign-off
-CROSSING_BENCHES := startup slice_dac postamp latch trim_range stability wake
+# block benches at the crossings of the ranges, and the held-code function
+# at the two cold crossings, outside the sign-off
+CROSSING_BENCHES  := startup slice_dac postamp latch trim_range stability wake
+CROSSING_FUNCTION := ff_cold_low ss_cold_high
 crossings: all
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	  signoff sim signoff/crossings/crossings.toml $$bench --samples 0 --out build/crossings/$$bench \
 	    >build/crossings/$$bench.txt 2>&1 || { cat build/crossings/$$bench.txt; exit 1; }; \
 	  cat build/crossings/$$bench.txt; \
+	done
+	@for corner in $(CROSSING_FUNCTION); do \
+	  signoff sim signoff/crossings/crossings.toml function --corner $$corner --samples 0 \
+	    --out build/crossings/function_$$corner >build/crossings/function_$$corner.txt 2>&1 \
+	    || { cat build/crossings/function_$$corner.txt; exit 1; }; \
+	  cat build/crossings/function_$$corner.txt; \
 	done
 
 # the channel model's long records at the typical corner, outside the sign-off

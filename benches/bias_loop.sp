@@ -1,4 +1,3 @@
-* beta-multiplier loop gain
 * ============================================================================
 * bias_loop.sp                 positive loop gain of the bias core
 * ============================================================================

@@ -1,4 +1,3 @@
-* core_trim.sp  equalizer zeros of fe_core against its input pole
 * ============================================================================
 * core_trim.sp                 equalizer zeros of fe_core against its input pole
 * ============================================================================

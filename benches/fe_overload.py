@@ -66,10 +66,8 @@ wrdata overload.txt v(pd_in) v(eq_out)
     drop = dark_gate - gate[times > START].min()
     pattern = procedure.Pattern([("lead", [0] * 8, 0.0), ("iso", [1] + [0] * 24, AMPLITUDE),
                                  ("prbs", list(eye.prbs7(127)), AMPLITUDE)], data_start=START)
-    prbs = pattern.section("prbs")
-    baseline, peak = pattern.isolated(times, out, "iso", 10e-9)
-    delay = procedure.pick_delay(times, out, [(prbs.bits, prbs.start, max(peak - baseline, 1e-6))],
-                                 np.arange(2e-9, 38e-9, 0.25e-9), aperture=0.0)
+    # eq_out alone has no latch clock, so its best instant is taken
+    delay = max(np.arange(2e-9, 38e-9, 0.25e-9), key=lambda delay: pattern.eye(times, out, "iso", "prbs", delay))
     opening = pattern.eye(times, out, "iso", "prbs", delay)
     print(f"dark eq_out {dark_out * 1e3:.1f} mV, best sampling {delay * 1e9:.2f} ns after the bit start")
     print(f"gate_drop_mv = {drop * 1e3:.2f}")

@@ -1,26 +1,46 @@
 # ============================================================================
-# function_bench.py            retimed bits against PRBS7 after trim
+# function_bench.py            retimed bits against PRBS7, codes held
 # ============================================================================
 
+import math
+import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from trim import procedure, receive, spice  # noqa: E402
+from trim import harness, procedure, receive, spice  # noqa: E402
 
 
 def main():
     vdd = spice.supply()
-    trim = procedure.production_trim(vdd)
-    print(f"trim: eq code {trim.eq_code}, slice code {trim.slice_code}, "
-          f"sampling {trim.sample_delay * 1e9:.2f} ns after each bit start")
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not math.isfinite(temperature):
+        raise ValueError("SIGNOFF_TEMP unset")
+
+    trim = procedure.production_trim()
+    print(f"trim: eq code {trim.eq_code}, slice code {trim.slice_code}, window {trim.window_pct:.1f}%")
+    print(f"codes held at {vdd:g} V and {temperature:g} C, clock {harness.CLOCK_PHASE * 1e9:.2f} ns "
+          "after the light's bit edge")
     result = receive.receive("function", vdd, trim)
     print(f"errors at 0.2 uA: {result.errors_0u2}, at 1 uA: {result.errors_1u}")
+    quiet = receive.levels("function_levels", vdd, trim)
+    print(f"clock held low: every bit right from {quiet.early_ns:.1f} to {quiet.late_ns:.1f} ns after the bit edge")
+
+    # both noise figures are estimates: .noise at the latch input, and the latch's own from its sizes
+    channel = receive.latch_input_noise(vdd, trim.eq_code, trim.slice_code)
+    latch = receive.latch_noise(temperature)
+    sigma = math.hypot(channel, latch)
+    print(f"latch-input noise {channel * 1e3:.3f} mV rms from .noise, 10 kHz to 500 MHz (estimate)")
+    print(f"latch's own input noise {latch * 1e3:.3f} mV rms (estimate)")
+
     print(f"threshold_mv = {trim.threshold_mv:.2f}")
-    print(f"window_pct = {trim.window_pct:.1f}")
     print(f"latch_offset_mv = {trim.latch_offset_mv:.2f}")
     print(f"residual_offset_na = {trim.residual_na:.2f}")
-    print(f"margin_mv = {result.margin_mv:.3f}")
+    print(f"window_pct = {quiet.window_pct:.1f}")
+    print(f"margin_mv = {quiet.margin_mv:.3f}")
+    print(f"noise_mv = {sigma * 1e3:.3f}")
+    print(f"noise_margin = {quiet.margin_mv / (sigma * 1e3):.2f}")
+    print(f"sampling_window_ns = {quiet.sampling_window_ns:.2f}")
     print(f"bit_errors = {result.bit_errors}")
 
 

@@ -1,4 +1,3 @@
-* latch.sp  StrongARM latch decision, idle and offset
 * ============================================================================
 * latch.sp                     latch decision, idle and offset
 * ============================================================================

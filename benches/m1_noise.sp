@@ -1,4 +1,3 @@
-* m1_noise.sp  input device noise at its bias point
 * ============================================================================
 * m1_noise.sp                  input device noise at its bias point
 * ============================================================================

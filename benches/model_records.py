@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import channel, extract, fit  # noqa: E402
-from trim import eye, harness, personick, procedure, spice  # noqa: E402
+from trim import eye, harness, personick, procedure, receive, spice  # noqa: E402
 
 AMPLITUDES = [0.1e-6, 0.15e-6, 0.2e-6, 0.3e-6, 0.5e-6, 0.7e-6, 1.0e-6, 1.4e-6, 2.0e-6]
 # the DC sweep reaches the gate drop of 2 uA held for several bits
@@ -29,7 +29,7 @@ def label(amplitude):
     return f"{amplitude * 1e6:.2f}".replace(".", "u")
 
 
-def amplitude_record(vdd, params, sample_delay):
+def amplitude_record(vdd, params):
     prbs = list(eye.prbs7(127))
     sections = []
     for amplitude in AMPLITUDES:
@@ -37,17 +37,15 @@ def amplitude_record(vdd, params, sample_delay):
         sections += [(f"lead_{name}", QUIET, 0.0), (f"iso_{name}", [1] + QUIET, amplitude),
                      (f"prbs_{name}", prbs, amplitude)]
     pattern = procedure.Pattern(sections, procedure.CONFIRM_START)
-    times, latch, clock = channel.simulate("records_amplitude", params, pattern.light(), pattern.stop, vdd,
-                                           sample_delay)
+    times, latch, clock = channel.simulate("records_amplitude", params, pattern.light(), pattern.stop, vdd)
     print("eye over the photocurrent, one trim, model:")
     for amplitude in AMPLITUDES:
         name = label(amplitude)
-        opening = channel.eye_at_edges(pattern, times, latch, clock, vdd, sample_delay, f"iso_{name}",
-                                       f"prbs_{name}")
+        opening = channel.eye_at_edges(pattern, times, latch, clock, vdd, f"iso_{name}", f"prbs_{name}")
         print(f"eye_{name}_pct = {opening:.2f}")
 
 
-def code_record(vdd, params, eq_code, slice_code, sample_delay):
+def code_record(vdd, params, eq_code, slice_code):
     control = []
     for code in range(32):
         control += procedure.alter_code("eq", code, 5, vdd)
@@ -58,7 +56,7 @@ def code_record(vdd, params, eq_code, slice_code, sample_delay):
                            control)
     _, _, folder = spice.environment()
     pattern = procedure.standard_pattern(procedure.CONFIRM_START)
-    print("eye over the equalizer codes at 0.2 uA, trimmed sampling delay, model:")
+    print("eye over the equalizer codes at 0.2 uA, model:")
     for code in range(32):
         data = spice.table(folder / f"records_ac_{code}.txt")
         if data.shape[1] != 6:
@@ -67,24 +65,16 @@ def code_record(vdd, params, eq_code, slice_code, sample_delay):
         network = fit.equalizer(data[:, 0], transfer, params["c1"])
         divided = params["vpre0"] * network.r2 / (network.r1 + network.r2)
         coded = params.replaced(r1=network.r1, r2=network.r2, ceq=network.ceq, veq0=divided)
-        times, latch, clock = channel.simulate(f"records_code_{code}", coded, pattern.light(), pattern.stop, vdd,
-                                               sample_delay)
-        opening = channel.eye_at_edges(pattern, times, latch, clock, vdd, sample_delay, "iso_0u2", "prbs_0u2")
+        times, latch, clock = channel.simulate(f"records_code_{code}", coded, pattern.light(), pattern.stop, vdd)
+        opening = channel.eye_at_edges(pattern, times, latch, clock, vdd, "iso_0u2", "prbs_0u2")
         print(f"  code {code:2d}: r1 {network.r1 / 1e3:7.2f} kohm, zero {network.r1 * params['c1'] * 1e9:6.2f} ns")
         print(f"eye_code_{code:02d}_pct = {opening:.2f}")
 
 
 def input_noise(vdd, eq_code, slice_code):
     """Input noise density of the trimmed macro, as white and f^2 parts."""
-    control = ["set sqrnoise",
-               "noise v(xrx.lat_p, xrx.lat_n) iph dec 40 10k 100meg 1",
-               "setplot noise1",
-               "set filetype=ascii",
-               "write records_noise.raw inoise_spectrum"]
-    procedure.small_signal("records_noise", "model records, .noise of the trimmed macro", vdd, eq_code, slice_code,
-                           control)
-    _, _, folder = spice.environment()
-    vectors = spice.ascii_raw(folder / "records_noise.raw")
+    vectors = receive.latch_noise_run("records_noise", "model records, .noise of the trimmed macro", vdd, eq_code,
+                                      slice_code, 100e6, "inoise_spectrum")
     frequency, density = vectors["frequency"], vectors["inoise_spectrum"]
     ieff = personick.effective_current(frequency, density, 1 / harness.BIT_TIME)
     inside = (frequency >= NOISE_BAND[0]) & (frequency <= NOISE_BAND[1])
@@ -118,10 +108,10 @@ def noise_record(vdd, params, trim):
     levels = {}
     for name, extra in (("quiet", None), ("noisy", noise)):
         times, latch, clock = channel.simulate(f"records_{name}", params, pattern.light(), pattern.stop, vdd,
-                                               trim.sample_delay, noise=extra, seed=NOISE_SEED)
-        levels[name] = channel.sampled(times, latch, clock, vdd, section.start, bits.size, trim.sample_delay)
+                                               noise=extra, seed=NOISE_SEED)
+        levels[name] = channel.sampled(times, latch, clock, vdd, section.start, bits.size)
     deviation = np.std(levels["noisy"] - levels["quiet"])
-    threshold = trim.threshold_mv / 1e3
+    threshold = receive.TRIP_LEVEL
     errors = int(np.count_nonzero((levels["noisy"] > threshold) != (bits == 1)))
     margin = eye.eye_margin(levels["quiet"], bits, threshold)
     print(f"noise_bits = {bits.size}")
@@ -132,13 +122,12 @@ def noise_record(vdd, params, trim):
 
 def main():
     vdd = spice.supply()
-    trim = procedure.production_trim(vdd)
-    print(f"trim: eq code {trim.eq_code}, slice code {trim.slice_code}, delay {trim.sample_delay * 1e9:.2f} ns, "
-          f"threshold {trim.threshold_mv:.2f} mV")
+    trim = procedure.production_trim()
+    print(f"trim: eq code {trim.eq_code}, slice code {trim.slice_code}")
     params = extract.extract(vdd, trim.eq_code, trim.slice_code, sweep_high=SWEEP_HIGH)
     params.report()
-    amplitude_record(vdd, params, trim.sample_delay)
-    code_record(vdd, params, trim.eq_code, trim.slice_code, trim.sample_delay)
+    amplitude_record(vdd, params)
+    code_record(vdd, params, trim.eq_code, trim.slice_code)
     noise_record(vdd, params, trim)
 
 

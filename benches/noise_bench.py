@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from trim import personick, procedure, spice  # noqa: E402
+from trim import personick, procedure, receive, spice  # noqa: E402
 
 BIT_RATE = 50e6
 
@@ -28,19 +28,13 @@ def instance(name, vectors):
 def main():
     vdd = spice.supply()
     # the slicing code does not bear on the noise, so only the equalizer is trimmed
-    eq_code, _, _ = procedure.equalizer_code(vdd)
-    print(f"trim: eq code {eq_code}, slice code {procedure.CENTRE_CODE}")
+    with spice.production_condition() as production_vdd:
+        eq_code, _, _ = procedure.equalizer_code(production_vdd)
+    print(f"trim: eq code {eq_code} held at the corner, slice code {procedure.CENTRE_CODE}")
 
     # KLU breaks .noise, so the default solver is used
-    control = ["set sqrnoise",
-               "noise v(xrx.lat_p, xrx.lat_n) iph dec 40 10k 100meg 1",
-               "setplot noise1",
-               "set filetype=ascii",
-               "write noise.raw all"]
-    procedure.small_signal("noise", "noise bench, .noise of the trimmed macro", vdd, eq_code,
-                           procedure.CENTRE_CODE, control)
-    _, _, folder = spice.environment()
-    vectors = spice.ascii_raw(folder / "noise.raw")
+    vectors = receive.latch_noise_run("noise", "noise bench, .noise of the trimmed macro", vdd, eq_code,
+                                      procedure.CENTRE_CODE, 100e6)
     frequency = vectors["frequency"]
     total = vectors["inoise_spectrum"]
     gain = vectors["onoise_spectrum"] / total

@@ -1,4 +1,3 @@
-* postamp.sp  post-amplifier headroom, gain, linearity, noise, recovery and kickback
 * ============================================================================
 * postamp.sp                   post-amplifier loaded by the latch
 * ============================================================================

@@ -1,4 +1,3 @@
-* slicing DAC transfer, carries and wake-up
 * ============================================================================
 * slice_dac.sp                 slicing DAC transfer and settling
 * ============================================================================

@@ -1,4 +1,3 @@
-* bias start-up, settling and power-down
 * ============================================================================
 * startup.sp                   bias start-up after power-down and ramp
 * ============================================================================

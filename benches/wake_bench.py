@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from trim import eye, harness, procedure, spice, waves  # noqa: E402
+from trim import eye, harness, procedure, receive, spice, waves  # noqa: E402
 
 AMPLITUDE = 0.2e-6
 SETTLED_BITS = 40
@@ -28,10 +28,10 @@ def wake_run(name, vdd, trim, stop, **fixture):
     bits = np.tile(eye.prbs7(127), 3)[: int(stop / harness.BIT_TIME)]
     light = harness.light_pwl(bits, np.full(bits.size, AMPLITUDE), 0.0)
     sent = procedure.Pattern([("all", bits, AMPLITUDE)], data_start=0.0)
-    times, latch, dout, traces = sent.simulate(name, vdd, trim.eq_code, trim.slice_code, trim.sample_delay,
+    times, latch, dout, traces = sent.simulate(name, vdd, trim.eq_code, trim.slice_code, receive.LATCH_INPUT,
                                               extra=EXTRA, light=light, **fixture)
     traces["time"] = times
-    decisions = harness.sample_times(0.0, bits.size, trim.sample_delay)
+    decisions = harness.sample_times(0.0, bits.size)
     reads = decisions + harness.BIT_TIME / 2
     keep = reads < times[-1]
     received = eye.logic_levels(np.interp(reads[keep], times, dout), vdd)
@@ -72,8 +72,8 @@ def reference_error(vdd, release, traces):
 
 def main():
     vdd = spice.supply()
-    trim = procedure.production_trim(vdd)
-    print(f"trim: eq code {trim.eq_code}, slice code {trim.slice_code}")
+    trim = procedure.production_trim()
+    print(f"trim: eq code {trim.eq_code}, slice code {trim.slice_code}, held at the corner")
     release = harness.PD_RELEASE
     stop = release + 3.4e-6
     good, margin, traces = wake_run("wake", vdd, trim, stop)

@@ -1,4 +1,3 @@
-* wake_logic.sp  wake-up sequencer co-simulated with its output buffers
 * ============================================================================
 * wake_logic.sp                 wake-up sequence timing and power-down levels
 * ============================================================================

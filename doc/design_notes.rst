@@ -482,6 +482,15 @@ transistors and 81.2% on the model (model bench at tt, run by hand on a
 patched copy). trim_high is 78.3% and fails, which is the row that the fault
 entry names.
 
+5.5 Noise record not repeatable
+-------------------------------
+
+The long noisy run of the model gave 3.247 and 3.250 mV rms in two runs with
+the same seed. ngspice's trrandom draws its values while the deck is read,
+so a seed set in the control block came too late and each run drew its own.
+The model deck now sets the seed as an option line, and two runs of the deck
+gave identical waveforms.
+
 6. Sequencer logic
 ==================
 
@@ -517,11 +526,97 @@ signoff run --only faults first runs every row on a clean copy, at least
 applied to a copy, the logic bench printed 9335 failures and no unknown
 output.
 
-5.5 Noise record not repeatable
--------------------------------
+7. Trim through the pins, held over the range
+=============================================
 
-The long noisy run of the model gave 3.247 and 3.250 mV rms in two runs with
-the same seed. ngspice's trrandom draws its values while the deck is read,
-so a seed set in the control block came too late and each run drew its own.
-The model deck now sets the seed as an option line, and two runs of the deck
-gave identical waveforms.
+7.1 Trim reading inner nodes
+----------------------------
+
+The production trim read the latch input (xrx.lat_p and xrx.lat_n) in its AC
+sweep, its confirming transient and its dark levels, and the macro has no
+pin there, so no tester could run it. The macro now has a test output
+(test_out): in test mode a PMOS follower and an NMOS follower a side buffer
+the latch input onto test_p and test_n, which a tester loads with 10 pF. In
+mission mode its current sources are cut by series switches and the pins are
+pulled to vss. The trim reads only v(test_p) - v(test_n) and dout, and every
+control block that it runs is checked against the list of the macro's pins
+(tests/test_trim_pins.py). The buffer's gain (0.79) and offset are common to
+every code, so they cancel in the trim's level differences.
+
+7.2 Codes held away from the trim condition
+-------------------------------------------
+
+Every bench now trims at 1.8 V and 27 C on the corner's process, resistors
+and capacitors, from a copy of the corner's header, and runs at the corner
+with the codes held. The first held-code runs (signoff sim, extracted core,
+trim and clock at 17.5 ns after the light's bit edge) put the worst bit
+3.8 (ss_cold, ff_hot) to 6.2 (tt) times the latch-input noise, against 7.
+The latch trip point moved from the window's midpoint by +10 mV at ss_cold
+and -12 mV at ss_hot. Operating points of the dark macro at ss (slicing code
+48, 27, -20 and 85 C) showed rep_pre moving against pre_out by -8 mV cold and
++9 mV hot. The replica drove the same equalizer network as the main channel,
+so it carried the main channel's equalizer current (about 10 uA) at half the
+bias, and its 6.2 kohm gain resistor matched the dark levels at 27 C only. The
+replica's equalizer segments are now half as wide (twice the resistance, C1R
+at half area) and RGR is RG's length at half its width, so the replica is a
+half-scale copy. The same operating points then move by 1 mV.
+
+7.3 Settling of ref with the half-scale replica
+-----------------------------------------------
+
+eq_rep's output resistance doubled with the replica's network, and ref
+charges from it through the settle switch with a time constant near 200 ns
+at ss_hot (wake bench traces). With settle falling at count 60, ref was still
+177 uV (ss_cold) from its final level, against 50 uV. settle now falls at
+count 80 and the latch clock starts at count 82, which gave 9 uV (ss_cold)
+and 38 uV (ss_hot) and a wake-up of 1.79 and 1.83 us in the wake bench at
+those corners (signoff sim, extracted core).
+
+7.4 Noise margin, three attempts
+--------------------------------
+
+The row asks for the worst bit of the function pattern at least 7 times the
+rms noise at the latch input. Each attempt was run with signoff sim at one
+corner a run, fe_core extracted unless stated. The ratios are listed below.
+
+=============================================== ====== ======= ====== ======
+Attempt                                         tt     ss_cold ss_hot ff_hot
+=============================================== ====== ======= ====== ======
+clock at 19.5 ns, no band limit                 7.60   5.98    6.36   4.95
+1: 100 fF from each latch input to vss          7.46   5.36    5.82   4.71
+1: 150 fF from each latch input to vss          7.79   5.07    4.56   4.99
+2: half-scale replica, schematic core           7.95   7.86    9.64   5.69
+2: half-scale replica, clock at 19.0 ns         6.55   7.70    8.47   6.12
+3: half-scale replica and 100 fF, 19.0 ns       7.48   7.23    (a)    7.23
+=============================================== ====== ======= ====== ======
+
+(a) ss_hot of attempt 3 is given by the sign-off run in the datasheet.
+
+The band limit alone (attempt 1) cut the noise at the latch input by 17 to
+25%, but it shrank the window at ss and the threshold's drift still set the
+worst bit, so the ratio fell there. The half-scale replica (attempt 2) removed
+most of the drift, and ff_hot was then left short by its noise, which is flat
+to about 70 MHz at the latch input because M1's channel noise rises with
+frequency at the input node. With both (attempt 3) every corner reached 7.
+With 150 fF the window at ss_cold fell to 48% and the ratio at ss_hot to 4.6
+(attempt 1), so 100 fF is kept. The latch's own noise is
+an estimate, 4 kT gamma / (gm T) with gm 0.8 mS and T 0.15 ns from a
+transient of the latch alone at tt and gamma 2, about 0.6 mV rms.
+
+7.5 Clock phase
+---------------
+
+The phase is the system's, so one value serves every corner. From the
+held-code runs the error-free range of phases was 13.3 to 21.7 ns at tt,
+15.5 to 22.0 ns at ss_cold and 11.1 to 21.3 ns at ff_hot (schematic core,
+clock at 19.5 ns), and ss_cold's worst bit grew by about 0.5 mV for each
+0.1 ns later (extracted core). 19.0 ns keeps 2 ns from both ends at every corner with most of
+ss_cold's margin.
+
+7.6 A layout variable overwritten
+---------------------------------
+
+The equalizer procedure of the core's layout script took the segment width as
+a parameter named width, which the switch code in the same loop also set, so
+every segment after the first switch was drawn at that switch's width. LVS
+caught it (W 0.7 to 2 um against 1 um); the parameter is now segment_width.

@@ -67,13 +67,12 @@ def eye_plot(spec):
     folder = run_folder(spec, "function")
     data = np.loadtxt(folder / "function_wave.txt")
     times, latch = data[:, 0], data[:, 1]
-    delay = float(re.search(r"sampling ([0-9.]+) ns", (folder / "command.log").read_text()).group(1)) * 1e-9
     pattern = procedure.standard_pattern()
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
     for axis, name, title in zip(axes, ("prbs_0u2", "prbs_1u"), ("0.2 uA", "1 uA")):
         section = pattern.section(name)
         for index in range(section.bits.size - 1):
-            start = section.start + index * harness.BIT_TIME + delay - harness.BIT_TIME
+            start = section.start + index * harness.BIT_TIME + harness.CLOCK_PHASE - harness.BIT_TIME
             window = (times >= start) & (times <= start + 2 * harness.BIT_TIME)
             axis.plot((times[window] - start) * 1e9, latch[window] * 1e3, color="tab:blue", linewidth=0.4)
         axis.axvline(harness.BIT_TIME * 1e9, color="tab:red", linewidth=0.8)
@@ -97,7 +96,7 @@ def ac_plot(spec):
         axis.semilogx(frequency, 20 * np.log10(row / 1e3), color="tab:red" if code == picked else "0.7",
                       linewidth=1.5 if code == picked else 0.6)
     axis.set_xlabel("frequency, Hz")
-    axis.set_ylabel("transimpedance to latch input, dB kohm")
+    axis.set_ylabel("transimpedance to test output, dB kohm")
     axis.set_title(f"32 equalizer codes at tt, code {picked} picked")
     axis.grid(True, which="both", linewidth=0.3)
     save(figure, "trim_ac_tt.png")

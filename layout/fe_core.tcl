@@ -489,7 +489,7 @@ set y 61.0
 foreach {column width length bottom_net bottom_y top_net top_offset} {
     9.5  0.35 49.19  vbp      61.5 vbpf      1.0
     13.0 4.0  38.104 pre_out  62.1 rg_top    1.8
-    18.0 2.0  36.9   rep_pre  62.7 rg_top_r  0.4
+    18.0 2.0  38.104 rep_pre  62.7 rg_top_r  0.4
 } {
     set column [expr {$device_x + $column}]
     set top_head [res $column $y $width $length]
@@ -504,7 +504,8 @@ foreach {column width length bottom_net bottom_y top_net top_offset} {
 # ----------------------------------------------------------------------------
 # Columns from left: R1B, R1S4 .. R1S0, R2. Each column's top returns on
 # metal 2 beside it and joins the next column's bottom, so both ends of every
-# segment are at the bottom, where its switch sits. The replica is mirrored.
+# segment are at the bottom, where its switch sits. The replica is mirrored,
+# and its segments are half as wide, so it draws half the main one's current.
 
 set segment_length {69.7 104.58 51.7 25.27 12.05 5.44 9.284}
 set switch_width   {{} 0.7 1.0 2.0 2.0 2.0 {}}
@@ -512,13 +513,13 @@ set switch_fingers {{} 1 1 1 2 4 {}}
 set res_y 10.5
 set switch_y 6.0
 
-proc equalizer {x0 dir pre_net out_net} {
+proc equalizer {x0 dir pre_net out_net segment_width} {
     global segment_length switch_width switch_fingers res_y switch_y bus_y
     set pitch 4.0
     for {set i 0} {$i < 7} {incr i} {
         set cx [expr {$x0 + $dir * $i * $pitch}]
         set rx [expr {$cx + $dir * 1.5}]
-        set top_head [res $cx $res_y 1.0 [lindex $segment_length $i]]
+        set top_head [res $cx $res_y $segment_width [lindex $segment_length $i]]
 
         # return of the top end
         rect m1 $cx [expr {$top_head + 0.75}] [expr {$rx + $dir * 0.145}] [expr {$top_head + 1.25}]
@@ -577,8 +578,8 @@ proc equalizer {x0 dir pre_net out_net} {
     }
 }
 
-equalizer 84.0 1 pre_out eq_out
-equalizer 138.0 -1 rep_pre eq_rep
+equalizer 84.0 1 pre_out eq_out 1.0
+equalizer 138.0 -1 rep_pre eq_rep 0.5
 
 # substrate tap under the switches, tied to the vss line between them
 tap p 82.0 3.6 140.0 4.1 0
@@ -598,8 +599,8 @@ foreach x {86.0 90.0 94.0 98.0 102.0 106.0 116.0 120.0 124.0 128.0 132.0 136.0} 
 # arm to the left of C1.
 
 set cap_size 21.53
+set replica_size 15.22
 set cap_x 99.0
-set cap_top [expr {$cap_x + $cap_size}]
 
 proc strap {x y_top net} {
     global bus_y
@@ -609,10 +610,10 @@ proc strap {x y_top net} {
     bus_reach $net $x
 }
 
-proc top_plate_strap {cap_y x net} {
-    global cap_size cap_top
-    set mid_y [expr {$cap_y + $cap_size / 2.0}]
-    rect m4 [expr {$cap_top - 2.2}] [expr {$mid_y - 1.0}] [expr {$x + 0.3}] [expr {$mid_y + 1.0}]
+proc top_plate_strap {cap_y size x net} {
+    global cap_x
+    set mid_y [expr {$cap_y + $size / 2.0}]
+    rect m4 [expr {$cap_x + $size - 2.2}] [expr {$mid_y - 1.0}] [expr {$x + 0.3}] [expr {$mid_y + 1.0}]
     via3 $x $mid_y
     strap $x [expr {$mid_y + 0.3}] $net
 }
@@ -620,13 +621,13 @@ proc top_plate_strap {cap_y x net} {
 set main_y 44.0
 mim $cap_x $main_y $cap_size
 strap 102.75 [expr {$main_y - 0.1}] pre_out
-top_plate_strap $main_y 123.25 eq_out
+top_plate_strap $main_y $cap_size 123.25 eq_out
 
 set replica_y 68.0
-mim $cap_x $replica_y $cap_size
+mim $cap_x $replica_y $replica_size
 rect m3 94.75 67.0 [expr {$cap_x + 1.0}] [expr {$replica_y - 0.1}]
 strap 95.0 67.5 rep_pre
-top_plate_strap $replica_y 127.25 eq_rep
+top_plate_strap $replica_y $replica_size 127.25 eq_rep
 
 # ----------------------------------------------------------------------------
 # Bus lines and spines

@@ -10,7 +10,7 @@ from trim import eye, harness, spice, waves
 EDGE_TOLERANCE = harness.BIT_TIME / 4
 
 
-def simulate(name, params, light, stop, vdd, sample_delay, noise=None, seed=1):
+def simulate(name, params, light, stop, vdd, noise=None, seed=1):
     """Latch input of the model and its clock, on the same light as the transistors.
 
     noise holds source lines added at the input node, if any, and seed starts
@@ -24,7 +24,7 @@ def simulate(name, params, light, stop, vdd, sample_delay, noise=None, seed=1):
         params.model_card("channel"),
         "nchannel pd_in lat_p lat_n 0 channel",
         light,
-        harness.clock_source(vdd, sample_delay),
+        harness.clock_source(vdd),
         "rclk clk_pin clk 100",
         "cclk clk 0 5f",
     ]
@@ -48,17 +48,17 @@ def simulate(name, params, light, stop, vdd, sample_delay, noise=None, seed=1):
     return data[:, 0], data[:, 1], data[:, 3]
 
 
-def sampled(times, signal, clock, vdd, start, count, sample_delay):
+def sampled(times, signal, clock, vdd, start, count):
     """The signal at the clock's rising edge that belongs to each bit."""
     edges = waves.rising_edges(times, clock, vdd / 2)
-    wanted = harness.sample_times(start, count, sample_delay)
+    wanted = harness.sample_times(start, count)
     return np.interp(waves.nearest_edges(edges, wanted, EDGE_TOLERANCE), times, signal)
 
 
-def eye_at_edges(pattern, times, signal, clock, vdd, sample_delay, isolated, prbs):
+def eye_at_edges(pattern, times, signal, clock, vdd, isolated, prbs):
     """Eye opening over the isolated pulse, each bit taken at its clock edge."""
     iso = pattern.section(isolated)
-    baseline, peak = sampled(times, signal, clock, vdd, iso.start - harness.BIT_TIME, 2, sample_delay)
+    baseline, peak = sampled(times, signal, clock, vdd, iso.start - harness.BIT_TIME, 2)
     section = pattern.section(prbs)
-    values = sampled(times, signal, clock, vdd, section.start, section.bits.size, sample_delay)
+    values = sampled(times, signal, clock, vdd, section.start, section.bits.size)
     return eye.eye_opening(values, section.bits, peak, baseline)

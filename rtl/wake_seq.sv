@@ -6,8 +6,8 @@
 
 module wake_seq #(
   parameter int FAST_END   = 30,
-  parameter int SETTLE_END = 60,
-  parameter int READY_AT   = 62
+  parameter int SETTLE_END = 80,
+  parameter int READY_AT   = 82
 ) (
   input  logic clk,
   input  logic pd,

@@ -1,10 +1,9 @@
-* teloq_rx.spice  TELOQ receiver macro
 * ============================================================================
 * teloq_rx.spice               TELOQ receiver macro, blocks connected
 * ============================================================================
 
 .subckt teloq_rx vdd vss pd_in clk pd eq4 eq3 eq2 eq1 eq0
-+ slice7 slice6 slice5 slice4 slice3 slice2 slice1 slice0 dout ready
++ slice7 slice6 slice5 slice4 slice3 slice2 slice1 slice0 dout ready test test_p test_n
 
 * ----------------------------------------------------------------------------
 * Bias and wake-up
@@ -22,6 +21,7 @@ xdac    vdd vss slice7 slice6 slice5 slice4 slice3 slice2 slice1 slice0 vbn vbp 
 xref    vss eq_rep ref settle ref_filter
 xpost   vdd vss eq_out ref lat_p lat_n vbp postamp
 xlatch  vdd vss lat_p lat_n clk_on lat_en dout latch
+xtest   vdd vss lat_p lat_n test vbp test_p test_n test_out
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -18,7 +18,7 @@ class Session:
         self.fail_sweep = fail_sweep
         self.runs = []
 
-    def small_signal(self, name, title, vdd, eq_code, slice_code, control):
+    def small_signal(self, name, title, vdd, eq_code, slice_code, control, test=False):
         codes = [int(line.split("ac_")[1].split(".")[0]) for line in control if line.startswith("wrdata")]
         self.runs.append((name, eq_code, codes))
         for code in codes:

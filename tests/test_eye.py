@@ -89,14 +89,62 @@ def square_signal(bits, start, lag, swing):
     return times, swing * np.convolve(level, kernel, mode="full")[: times.size]
 
 
-def test_pick_delay_centres_the_eye():
-    from trim import procedure
+def test_phase_window_known_answer():
     bits = eye.prbs7(127)
     times, signal = square_signal(bits, 100e-9, 7e-9, 1.0)
-    candidates = np.arange(2e-9, 38e-9, 0.25e-9)
-    # transitions end 9 ns after each bit start, so the widest eye spans 9 to 27 ns
-    delay = procedure.pick_delay(times, signal, [(bits, 100e-9, 1.0)], candidates, aperture=0.0)
-    assert 9e-9 <= delay <= 27e-9
-    # a 4 ns aperture must end before the next transition starts at 27 ns
-    late = procedure.pick_delay(times, signal, [(bits, 100e-9, 1.0)], candidates, aperture=4e-9)
-    assert late + 4e-9 <= 27e-9
+    starts = 100e-9 + np.arange(bits.size) * 20e-9
+    # each bit crosses 0.5 at 8 ns and the next one at 28 ns after its start
+    phases, margins = eye.phase_margins(times, signal, starts, bits, 17.5e-9, 0.5, aperture=1e-9)
+    early, late = eye.phase_window(phases, margins, 17.5e-9)
+    assert early == pytest.approx(8.1e-9, abs=0.15e-9)
+    assert late == pytest.approx(26.9e-9, abs=0.15e-9)
+    assert margins[np.argmin(np.abs(phases - 17.5e-9))] == pytest.approx(0.5, abs=1e-6)
+
+    # a 2 ns aperture must end before the next crossing
+    phases, margins = eye.phase_margins(times, signal, starts, bits, 17.5e-9, 0.5, aperture=2e-9)
+    assert eye.phase_window(phases, margins, 17.5e-9)[1] == pytest.approx(25.9e-9, abs=0.15e-9)
+
+
+def test_phase_window_inverted_signal_decides_nothing():
+    bits = eye.prbs7(127)
+    times, signal = square_signal(bits, 100e-9, 7e-9, 1.0)
+    starts = 100e-9 + np.arange(bits.size) * 20e-9
+    phases, margins = eye.phase_margins(times, 1.0 - signal, starts, bits, 17.5e-9, 0.5)
+    assert eye.phase_window(phases, margins, 17.5e-9) is None
+    assert np.all(margins < 0)
+
+
+@pytest.mark.parametrize("weak", [2, 3])
+def test_phase_margin_takes_the_weakest_bit_in_either_order(weak):
+    bits = np.array([0, 1, 0, 1, 1, 0])
+    starts = np.arange(bits.size) * 20e-9
+    times = np.arange(-20e-9, 140e-9, 0.05e-9)
+    index = np.clip(np.floor(times / 20e-9).astype(int), 0, bits.size - 1)
+    levels = np.array([0.0, 1.0, 0.0, 1.0, 1.0, 0.0])
+    levels[weak] = 0.3 if bits[weak] == 0 else 0.7
+    signal = levels[index]
+    phases, margins = eye.phase_margins(times, signal, starts, bits, 10e-9, 0.5, step=0.5e-9, span=5e-9)
+    assert margins[phases.size // 2] == pytest.approx(0.2)
+
+
+def test_phase_window_walks_to_the_first_wrong_phase():
+    phases = np.arange(6) * 1e-9
+    margins = np.array([-1.0, 1.0, 2.0, 3.0, -1.0, 4.0])
+    assert eye.phase_window(phases, margins, 2e-9) == pytest.approx((1e-9, 3e-9))
+    assert eye.phase_window(phases, margins, 5e-9) == pytest.approx((5e-9, 5e-9))
+    assert eye.phase_window(phases, margins, 0.0) is None
+    with pytest.raises(ValueError):
+        eye.phase_window(phases, margins, 2.5e-9)
+
+
+def test_phase_margins_refuse_garbled_or_short_waves():
+    bits = np.array([0, 1, 0, 1])
+    starts = np.arange(4) * 20e-9
+    times = np.arange(0.0, 100e-9, 0.1e-9)
+    signal = np.where(np.floor(times / 20e-9) % 2 == 1, 1.0, 0.0)
+    with pytest.raises(ValueError):
+        eye.phase_margins(times, np.where(times > 50e-9, np.nan, signal), starts, bits, 10e-9, 0.5)
+    with pytest.raises(ValueError):
+        eye.phase_margins(times, signal, starts, bits, 10e-9, 0.5, span=30e-9)
+    with pytest.raises(ValueError):
+        eye.phase_margins(times, signal, starts[:3], bits, 10e-9, 0.5)

@@ -11,7 +11,7 @@ LSB_VOLTS = 4e-3
 
 
 class Macro:
-    """Dark latch input that falls LSB_VOLTS a code from dark_mv at code 48, and a latch with an offset.
+    """Dark test output that falls LSB_VOLTS a code from dark_mv at code 48, and a latch with an offset.
 
     The dark levels sit half a code off the latch's decision level, so that the
     flip gives the offset exactly.
@@ -27,7 +27,7 @@ class Macro:
         back = sum(size for carry, size in self.steps.items() if code >= carry)
         return self.dark - (code - procedure.SLICE_ZERO - back) * LSB_VOLTS
 
-    def run(self, vdd, eq_code, code, sample_delay, clocked):
+    def run(self, vdd, eq_code, code, clocked):
         self.runs.append(code)
         level = self.level(code)
         return level, (int(level > self.offset) if clocked else None)
@@ -41,7 +41,7 @@ def window(threshold_mv, pulse_mv=100.0):
 
 def search(monkeypatch, macro, threshold_mv):
     monkeypatch.setattr(procedure, "dark_run", macro.run)
-    return procedure.slicing_code(1.8, 13, 10e-9, window(threshold_mv))
+    return procedure.slicing_code(1.8, 13, window(threshold_mv))
 
 
 def test_threshold_counted_from_the_centre_level(monkeypatch):
@@ -72,9 +72,9 @@ def test_dc_gain_unlike_pulse_gain(monkeypatch):
     macro = Macro(dark_mv=22.0)
     centre = macro.level(procedure.CENTRE_CODE)
     monkeypatch.setattr(procedure, "dark_run", macro.run)
-    placed = procedure.slicing_code(1.8, 13, 10e-9, procedure.Window(centre, pulse_mv * 1e-3,
-                                                                      (threshold_mv + 20) * 1e-3,
-                                                                      (threshold_mv - 20) * 1e-3))[0]
+    placed = procedure.slicing_code(1.8, 13, procedure.Window(centre, pulse_mv * 1e-3,
+                                                             (threshold_mv + 20) * 1e-3,
+                                                             (threshold_mv - 20) * 1e-3))[0]
     # the latch input at the placed code crosses zero at the midpoint
     assert macro.level(placed) == pytest.approx(centre - threshold_mv * 1e-3)
     # DC light of the midpoint's current, through 0.85 of the pulse gain

@@ -78,3 +78,46 @@ def logic_levels(voltages, supply):
     bits = (voltages >= 0.5 * supply).astype(int)
     bits[undecided] = -1
     return bits
+
+
+def phase_margins(times, signal, starts, bits, phase, threshold=0.0, aperture=1e-9, step=0.1e-9, span=10e-9):
+    """Trial clock phases around a given one, and the worst bit's distance from the threshold at each.
+
+    A bit's distance is taken on its own side of the threshold and is the
+    least over the aperture after the clock edge, so a negative distance
+    means that some bit is decided wrong at that phase.
+    """
+    times, signal = np.asarray(times, dtype=float), np.asarray(signal, dtype=float)
+    starts, bits = np.asarray(starts, dtype=float), np.asarray(bits)
+    if times.shape != signal.shape or times.size < 2 or not np.all(np.isfinite(signal)):
+        raise ValueError("wave is missing, garbled or not finite")
+    if starts.shape != bits.shape or starts.size == 0 or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("one start time is needed for every bit, and bits must be 0 or 1")
+    count = int(round(span / step))
+    phases = phase + np.arange(-count, count + 1) * step
+    after = np.linspace(0.0, aperture, int(round(aperture / step)) + 1)
+    instants = starts[None, :, None] + phases[:, None, None] + after[None, None, :]
+    if instants.min() < times[0] or instants.max() > times[-1]:
+        raise ValueError("the trial phases run outside the wave")
+    side = np.where(bits == 1, 1.0, -1.0)
+    distance = (np.interp(instants, times, signal) - threshold) * side[None, :, None]
+    return phases, distance.min(axis=(1, 2))
+
+
+def phase_window(phases, margins, phase):
+    """Earliest and latest trial phase of the run of right decisions that holds the given phase.
+
+    None when a bit is decided wrong at the given phase itself.
+    """
+    phases, margins = np.asarray(phases, dtype=float), np.asarray(margins, dtype=float)
+    centre = int(np.argmin(np.abs(phases - phase)))
+    if phases.shape != margins.shape or not np.isclose(phases[centre], phase, rtol=0, atol=1e-15):
+        raise ValueError("the given phase is not one of the trial phases")
+    if margins[centre] <= 0:
+        return None
+    early = late = centre
+    while early > 0 and margins[early - 1] > 0:
+        early -= 1
+    while late < phases.size - 1 and margins[late + 1] > 0:
+        late += 1
+    return float(phases[early]), float(phases[late])

@@ -1,18 +1,15 @@
 # ============================================================================
 # harness.py                   test fixture around the TELOQ macro
 # ============================================================================
-"""The tester around the macro: supply, photodiode, clock, pins and loads.
-
-Every bench and the production trim use this one fixture, so the macro's
-netlist, and with it the mismatch draw of a sample, is the same in each run.
-"""
-
 import numpy as np
 
 BIT_TIME = 20e-9
 EDGE = 150e-12
 LIGHT_EDGE = 1e-9
 PD_RELEASE = 100e-9
+# rising clock edge after the start of the light's bit edge, the system's phase
+CLOCK_PHASE = 19.4e-9
+TESTER_LOAD = "10p"
 # pd held low, for operating points, AC and noise
 AWAKE = "dc 0"
 # photocurrent as the AC input, and dark with no AC input
@@ -49,23 +46,23 @@ def light_pwl(bits, amplitudes, start):
     return f"{AC_LIGHT} pwl({text})"
 
 
-def clock_source(vdd, sample_delay):
-    """Clock pulse whose rising edges fall on t = k * 20 ns + sample_delay."""
-    delay = sample_delay % BIT_TIME
+def clock_source(vdd, phase=CLOCK_PHASE):
+    """Clock pulse whose rising edges fall on t = k * 20 ns + phase."""
+    delay = phase % BIT_TIME
     high = BIT_TIME / 2 - EDGE
     return f"vclk clk_pin 0 pulse(0 {vdd:g} {delay:.6g} {EDGE:g} {EDGE:g} {high:.6g} {BIT_TIME:g})"
 
 
-def circuit(vdd, eq_code, slice_code, light=AC_LIGHT, sample_delay=10e-9,
-            pd_wave=None, supply_wave=None, clock=True):
-    """Fixture netlist; the clock's rising edges fall on t = k * 20 ns + sample_delay, or it is held low."""
+def circuit(vdd, eq_code, slice_code, light=AC_LIGHT, phase=CLOCK_PHASE,
+            pd_wave=None, supply_wave=None, clock=True, test=False):
+    """Fixture netlist; the clock rises at t = k * 20 ns + phase, or is held low; test selects test mode."""
     supply = supply_wave or f"dc {vdd:g}"
     pd_source = pd_wave or f"pwl(0 {vdd:g} {PD_RELEASE:g} {vdd:g} {PD_RELEASE + 200e-12:g} 0)"
     lines = [
         "* supply and macro",
         f"vsupply vdd 0 {supply}",
         "xrx vdd 0 pd_in clk pd eq4 eq3 eq2 eq1 eq0",
-        "+ slice7 slice6 slice5 slice4 slice3 slice2 slice1 slice0 dout ready teloq_rx",
+        "+ slice7 slice6 slice5 slice4 slice3 slice2 slice1 slice0 dout ready test test_p test_n teloq_rx",
         "",
         "* photodiode, 1 pF and 1 nA dark current with its shot noise",
         "dpd 0 pd_in photodiode",
@@ -73,10 +70,12 @@ def circuit(vdd, eq_code, slice_code, light=AC_LIGHT, sample_delay=10e-9,
         light,
         "",
         "* clock and power-down through their source impedance",
-        clock_source(vdd, sample_delay) if clock else "vclk clk_pin 0 dc 0",
+        clock_source(vdd, phase) if clock else "vclk clk_pin 0 dc 0",
         "rclk clk_pin clk 100",
         f"vpd pd_pin 0 {pd_source}",
         "rpd pd_pin pd 1k",
+        f"vtest test_pin 0 dc {vdd if test else 0:g}",
+        "rtest test_pin test 1k",
         "",
         "* static codes",
         *code_sources("eq", eq_code, 5, vdd),
@@ -85,6 +84,8 @@ def circuit(vdd, eq_code, slice_code, light=AC_LIGHT, sample_delay=10e-9,
         "* output loads",
         "cdout dout 0 20f",
         "cready ready 0 20f",
+        f"ctest_p test_p 0 {TESTER_LOAD}",
+        f"ctest_n test_n 0 {TESTER_LOAD}",
     ]
     if pd_wave == AWAKE:
         # 1 pS from every node to ground and 10 pS across junctions, under 10 pA
@@ -97,5 +98,5 @@ def circuit(vdd, eq_code, slice_code, light=AC_LIGHT, sample_delay=10e-9,
     return "\n".join(lines)
 
 
-def sample_times(start, count, sample_delay):
-    return start + np.arange(count) * BIT_TIME + sample_delay
+def sample_times(start, count, phase=CLOCK_PHASE):
+    return start + np.arange(count) * BIT_TIME + phase

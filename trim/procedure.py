@@ -1,24 +1,8 @@
 # ============================================================================
 # procedure.py                 production trim of one part
 # ============================================================================
-"""Production trim: equalizer code from AC flatness, a confirming transient,
-then the slicing code in latch-input volts.
-
-One static slicing code must serve both 0.2 and 1 uA, so the threshold is
-placed midway between the lowest one at 0.2 uA and the highest zero at 1 uA
-that the confirming transient shows. The code is then found from operating
-points of the dark macro, which give the latch-input level of each code, and
-never from DC light, because the DC gain of the integrating front end is not
-its pulse gain. The latch's own offset is outside those levels, so it is taken
-with the latch in the loop: short clocked runs of the dark macro find the code
-at which dout flips, and the threshold is counted from there.
-
-Operating points, AC and the short clocked runs take the sequencer held in its
-final state, with the fast-charge leg off and the settle switch open, as in
-normal reception.
-"""
-
 import dataclasses
+import re
 
 import numpy as np
 
@@ -38,7 +22,11 @@ WALK_LIMIT = 16
 # clock cycles of a dark decision run, and how many at its end are read
 DECISION_CYCLES = 8
 DECISIONS_READ = 4
-LATCH = "v(xrx.lat_p)-v(xrx.lat_n)"
+
+# what a tester reaches: the macro's pins
+PINS = frozenset(["vdd", "vss", "pd_in", "clk", "pd", "dout", "ready", "test", "test_p", "test_n"]
+                 + [f"eq{bit}" for bit in range(5)] + [f"slice{bit}" for bit in range(8)])
+TEST_OUTPUT = ("test_p", "test_n")
 
 
 class TrimError(RuntimeError):
@@ -49,7 +37,6 @@ class TrimError(RuntimeError):
 class Trim:
     eq_code: int
     slice_code: int
-    sample_delay: float
     zt_ohm: float
     confirm_eye_pct: float
     flatness_db: list
@@ -62,7 +49,7 @@ class Trim:
 
 @dataclasses.dataclass
 class Window:
-    """Latch-input levels of the confirming transient at the sampling instant."""
+    """Levels of a PRBS7 transient at the sampling instant."""
     dark: float
     pulse: float
     lowest_one: float
@@ -77,11 +64,25 @@ class Window:
         return 100.0 * (self.lowest_one - self.highest_zero) / self.pulse
 
 
-def small_signal(name, title, vdd, eq_code, slice_code, control, light=harness.AC_LIGHT):
+def difference(probe):
+    positive, negative = probe
+    return f"v({positive})-v({negative})"
+
+
+def pins_only(control):
+    """Refuse a trim step that reads any node but the macro's pins."""
+    for argument in re.findall(r"\bv\(([^)]*)\)", control, flags=re.I):
+        for node in argument.split(","):
+            if node.strip().lower() not in PINS:
+                raise TrimError(f"the trim reads {node.strip()}, which is not a pin of the macro")
+    return control
+
+
+def small_signal(name, title, vdd, eq_code, slice_code, control, light=harness.AC_LIGHT, test=False):
     """Operating points, AC or noise of the awake macro, from a starting point at its own codes."""
-    body = harness.circuit(vdd, eq_code, slice_code, light, pd_wave=harness.AWAKE)
+    body = harness.circuit(vdd, eq_code, slice_code, light, pd_wave=harness.AWAKE, test=test)
     seeds = [body, body + harness.TIGHT,
-             harness.circuit(vdd, 0, CENTRE_CODE, pd_wave=harness.AWAKE)]
+             harness.circuit(vdd, 0, CENTRE_CODE, pd_wave=harness.AWAKE, test=test)]
     return spice.seeded_run(name, title, seeds, body, "\n".join(control))
 
 
@@ -90,7 +91,7 @@ def alter_code(prefix, code, bits, vdd):
 
 
 def ac_sweep(vdd, slice_code=CENTRE_CODE):
-    """Latch-input transimpedance of all 32 codes, in one ngspice session where it converges.
+    """Transimpedance to the test output of all 32 codes, in one ngspice session where it converges.
 
     An operating point that falls back to a transient one inside the session
     (seen at ff_cold with resistors and capacitors high) sends every code to a
@@ -101,19 +102,21 @@ def ac_sweep(vdd, slice_code=CENTRE_CODE):
         for code in codes:
             control += alter_code("eq", code, 5, vdd)
             control += ["ac dec 20 10k 100meg",
-                        f"let h = {LATCH}",
+                        f"let h = {difference(TEST_OUTPUT)}",
                         "let hr = real(h)",
                         "let hi = imag(h)",
                         f"wrdata ac_{code}.txt hr hi",
                         "destroy all"]
+        pins_only("\n".join(control))
         return control
 
     try:
-        small_signal("trim_ac", "production trim, AC of every equalizer code", vdd, 0, slice_code, sweep(range(32)))
+        small_signal("trim_ac", "production trim, AC of every equalizer code", vdd, 0, slice_code, sweep(range(32)),
+                     test=True)
     except spice.SimulationError:
         for code in range(32):
             small_signal(f"trim_ac_{code}", f"production trim, AC of equalizer code {code}", vdd, code,
-                         slice_code, sweep([code]))
+                         slice_code, sweep([code]), test=True)
     _, _, folder = spice.environment()
     frequency, rows = None, []
     for code in range(32):
@@ -135,8 +138,8 @@ def equalizer_code(vdd):
 # Dark levels and decisions by slicing code
 # ----------------------------------------------------------------------------
 
-def dark_run(vdd, eq_code, code, sample_delay, clocked):
-    """Latch-input level of one slicing code in the dark, and dout's decisions if clocked.
+def dark_run(vdd, eq_code, code, clocked):
+    """Test-output level of one slicing code in the dark, and dout's decisions if clocked.
 
     Each code gets its own run, because one session of operating points
     across the codes loses some of them to supply-ramp fallbacks at ss_cold.
@@ -145,19 +148,19 @@ def dark_run(vdd, eq_code, code, sample_delay, clocked):
     """
     _, _, folder = spice.environment()
     start = folder / "trim_dark_start.ic"
-    plain = harness.circuit(vdd, eq_code, code, sample_delay=sample_delay, pd_wave=harness.AWAKE)
+    plain = harness.circuit(vdd, eq_code, code, pd_wave=harness.AWAKE, test=True)
     bodies = [plain]
     if start.is_file():
         bodies.append(plain + "\n" + "\n".join(spice.nodesets(start)))
     bodies.append(plain + harness.TIGHT)
-    control = ["op", f"let d = {LATCH}", f'echo "dark {code} $&d"', f"wrnodev {start.name}"]
-    edges = harness.sample_times(0.0, DECISION_CYCLES, sample_delay)
+    control = ["op", f"let d = {difference(TEST_OUTPUT)}", f'echo "dark {code} $&d"', f"wrnodev {start.name}"]
+    edges = harness.sample_times(0.0, DECISION_CYCLES)
     reads = edges[-DECISIONS_READ:] + harness.BIT_TIME / 2
     stop = reads[-1] + harness.BIT_TIME / 4
     if clocked:
         control += ["save v(dout)", f"tran 0.1n {stop:g}", "wrdata trim_decisions.txt v(dout)"]
     log = spice.first_clean("trim_dark", "production trim, dark level of one slicing code", bodies,
-                            "\n".join(control))
+                            pins_only("\n".join(control)))
     rows = spice.echoed(log, "dark")
     if str(code) not in rows:
         raise TrimError(f"dark run lost code {code}")
@@ -176,7 +179,7 @@ def dark_run(vdd, eq_code, code, sample_delay, clocked):
 def placed_code(levels, wanted):
     """Code whose dark level lies nearest the wanted one, read over every code near the crossing.
 
-    levels maps each code read to its latch-input level, which falls as the
+    levels maps each code read to its test-output level, which falls as the
     code rises. The wanted level must lie between the lowest and highest code
     read, so that the pick is a crossing and not an end of the window; a step
     back in the DAC between codes does not stop the search.
@@ -190,7 +193,7 @@ def placed_code(levels, wanted):
     if codes != list(range(codes[0], codes[-1] + 1)):
         raise TrimError("codes near the crossing were skipped")
     if values[-1] >= values[0]:
-        raise TrimError("latch input does not fall with the slicing code")
+        raise TrimError("the test output does not fall with the slicing code")
     if not values[-1] <= wanted <= values[0]:
         raise TrimError(f"wanted level {wanted * 1e3:.1f} mV outside codes {codes[0]} to {codes[-1]}")
     code = codes[int(np.argmin(np.abs(values - wanted)))]
@@ -233,7 +236,7 @@ def walk(read, start, limit=WALK_LIMIT):
             raise TrimError("search ran past the DAC's end codes")
 
 
-def slicing_code(vdd, eq_code, sample_delay, window):
+def slicing_code(vdd, eq_code, window):
     """Slicing code that puts the decision at the window's midpoint, latch offset included.
 
     Two dark levels give the DAC's slope at the latch input. The flip of dout
@@ -244,7 +247,7 @@ def slicing_code(vdd, eq_code, sample_delay, window):
 
     def dark(code, clocked=False):
         if code not in levels or (clocked and code not in decisions):
-            level, bit = dark_run(vdd, eq_code, code, sample_delay, clocked)
+            level, bit = dark_run(vdd, eq_code, code, clocked)
             levels[code] = level
             if clocked:
                 decisions[code] = bit
@@ -253,7 +256,7 @@ def slicing_code(vdd, eq_code, sample_delay, window):
     centre = dark(CENTRE_CODE)
     slope = (dark(CENTRE_CODE + SLOPE_SPAN) - centre) / SLOPE_SPAN
     if slope >= 0:
-        raise TrimError("latch input does not fall with the slicing code")
+        raise TrimError("the test output does not fall with the slicing code")
 
     # latch in the loop, dark
     def read_flip(low, high):
@@ -287,26 +290,6 @@ def slicing_code(vdd, eq_code, sample_delay, window):
     return code, flip, offset, levels[code] - wanted
 
 
-def pick_delay(times, signal, sections, candidates, aperture=APERTURE):
-    """Sampling delay after each bit start that gives the widest eye.
-
-    Each section's opening is taken in proportion to its own isolated pulse,
-    and over the latch's aperture after the clock edge, where its input must
-    not yet have moved to the next bit.
-    """
-    best = None
-    for delay in candidates:
-        worst = np.inf
-        for bits, start, pulse in sections:
-            for shift in (0.0, aperture / 2, aperture):
-                values = np.interp(harness.sample_times(start, len(bits), delay + shift), times, signal)
-                opening = (values[bits == 1].min() - values[bits == 0].max()) / pulse
-                worst = min(worst, opening)
-        if best is None or worst > best[1]:
-            best = (float(delay), float(worst))
-    return best[0]
-
-
 def standard_pattern(data_start=2.2e-6):
     """Isolated pulses and PRBS7 at 0.2 and 1 uA."""
     prbs = list(eye.prbs7(127))
@@ -322,22 +305,22 @@ def standard_pattern(data_start=2.2e-6):
     ], data_start)
 
 
-def window_levels(times, signal, pattern, delay, aperture=APERTURE):
+def window_levels(times, signal, pattern, phase=harness.CLOCK_PHASE, aperture=APERTURE):
     """Dark level, 0.2 uA pulse, lowest one at 0.2 uA and highest zero at 1 uA.
 
     The two extremes are taken over the latch's aperture; a highest zero above
     the lowest one gives a negative window, for which the midpoint is still
     the least bad threshold.
     """
-    dark, peak = pattern.isolated(times, signal, "iso_0u2", delay)
+    dark, peak = pattern.isolated(times, signal, "iso_0u2", phase)
     if peak <= dark:
         raise TrimError("the isolated pulse at 0.2 uA does not rise above the dark level")
     small, large = pattern.section("prbs_0u2"), pattern.section("prbs_1u")
     lowest_one, highest_zero = np.inf, -np.inf
     for shift in (0.0, aperture / 2, aperture):
-        values = np.interp(harness.sample_times(small.start, small.bits.size, delay + shift), times, signal)
+        values = np.interp(harness.sample_times(small.start, small.bits.size, phase + shift), times, signal)
         lowest_one = min(lowest_one, values[small.bits == 1].min())
-        values = np.interp(harness.sample_times(large.start, large.bits.size, delay + shift), times, signal)
+        values = np.interp(harness.sample_times(large.start, large.bits.size, phase + shift), times, signal)
         highest_zero = max(highest_zero, values[large.bits == 0].max())
     return Window(float(dark), float(peak - dark), float(lowest_one), float(highest_zero))
 
@@ -347,35 +330,28 @@ CONFIRM_START = 0.3e-6
 
 
 def confirm(vdd, eq_code, slice_code):
-    """One transient of the standard pattern: the eye at the stated peak must be open.
+    """One transient of the standard pattern at the test output; the eye at 0.2 uA must be open.
 
-    Returns the sampling delay that suits both amplitudes, the eye at 0.2 uA
-    and the levels that place the threshold. The clock is held low, because
-    the latch's kickback would otherwise stand in the latch-input levels at
-    every candidate delay but the one it was clocked at.
+    The clock is held low, because the latch's kickback would otherwise stand
+    in the levels.
     """
     pattern = standard_pattern(CONFIRM_START)
-    times, signal, _, _ = pattern.simulate("trim_confirm", vdd, eq_code, slice_code, 10e-9, held=True,
-                                           clock=False)
-    sections = []
-    for name in ("0u2", "1u"):
-        baseline, peak = pattern.isolated(times, signal, "iso_" + name, 10e-9)
-        prbs = pattern.section("prbs_" + name)
-        sections.append((prbs.bits, prbs.start, max(peak - baseline, 1e-6)))
-    delay = pick_delay(times, signal, sections, np.arange(2e-9, 38e-9, 0.25e-9))
-    opening = pattern.eye(times, signal, "iso_0u2", "prbs_0u2", delay)
+    times, signal, _, _ = pattern.simulate("trim_confirm", vdd, eq_code, slice_code, TEST_OUTPUT, held=True,
+                                           clock=False, test=True)
+    opening = pattern.eye(times, signal, "iso_0u2", "prbs_0u2")
     if opening <= 0:
         raise TrimError(f"confirming transient: eye closed ({opening:.1f}%) at code {eq_code}")
-    return delay, opening, window_levels(times, signal, pattern, delay)
+    return opening, window_levels(times, signal, pattern)
 
 
-def production_trim(vdd):
-    """Equalizer code, sampling delay and one slicing code that serves 0.2 and 1 uA."""
-    eq_code, zt, ripple = equalizer_code(vdd)
-    delay, opening, window = confirm(vdd, eq_code, CENTRE_CODE)
-    code, flip, offset, error = slicing_code(vdd, eq_code, delay, window)
+def production_trim():
+    """Equalizer code and one slicing code that serves 0.2 and 1 uA, at 1.8 V and 27 C."""
+    with spice.production_condition() as vdd:
+        eq_code, zt, ripple = equalizer_code(vdd)
+        opening, window = confirm(vdd, eq_code, CENTRE_CODE)
+        code, flip, offset, error = slicing_code(vdd, eq_code, window)
     residual = error / window.pulse * SENSITIVITY
-    return Trim(eq_code, code, delay, zt, opening, ripple, window.threshold * 1e3, window.percent, flip,
+    return Trim(eq_code, code, zt, opening, ripple, window.threshold * 1e3, window.percent, flip,
                 offset * 1e3, residual * 1e9)
 
 
@@ -406,7 +382,7 @@ class Pattern:
         self.data_start = data_start
         self.bits = np.concatenate([s.bits for s in self.sections])
         self.amplitudes = np.concatenate([np.full(s.bits.size, s.amplitude) for s in self.sections])
-        self.stop = data_start + self.bits.size * harness.BIT_TIME + 5e-9
+        self.stop = data_start + (self.bits.size + 2) * harness.BIT_TIME
 
     def section(self, name):
         for section in self.sections:
@@ -417,22 +393,25 @@ class Pattern:
     def light(self, start=None):
         return harness.light_pwl(self.bits, self.amplitudes, self.data_start if start is None else start)
 
-    def simulate(self, name, vdd, eq_code, slice_code, sample_delay, extra=(), light=None, held=False,
-                 **fixture):
-        """Transient of the whole pattern; returns time, latch input, dout and the extra vectors by name.
+    def simulate(self, name, vdd, eq_code, slice_code, probe, extra=(), light=None, held=False, **fixture):
+        """Transient of the whole pattern; returns time, the probed difference, dout and the extra vectors.
 
         held starts the macro awake from its operating point, with the
-        sequencer in its final state, and skips the wake-up.
+        sequencer in its final state, and skips the wake-up. A run in test
+        mode is a trim step, so it may read the pins alone.
         """
         if held:
             fixture["pd_wave"] = harness.AWAKE
-        body = harness.circuit(vdd, eq_code, slice_code, light or self.light(), sample_delay, **fixture)
+        body = harness.circuit(vdd, eq_code, slice_code, light or self.light(), **fixture)
+        saved = [f"v({node})" for node in probe] + ["v(dout)", *extra]
         control = "\n".join([
-            "save v(xrx.lat_p) v(xrx.lat_n) v(dout) v(ready)" + "".join(" " + e for e in extra),
+            "save " + " ".join(saved),
             f"tran 0.2n {self.stop:.6g} 0 0.5n",
-            f"let latch = {LATCH}",
+            f"let signal = {difference(probe)}",
             "let out = v(dout)",
-            f"wrdata {name}_wave.txt latch out" + "".join(" " + e for e in extra)])
+            f"wrdata {name}_wave.txt signal out" + "".join(" " + e for e in extra)])
+        if fixture.get("test"):
+            pins_only(control)
         title = f"{name}, PRBS7 transient"
         if held:
             spice.seeded_run(name, title, [body, body + harness.TIGHT], body, control, minutes=30)
@@ -445,14 +424,14 @@ class Pattern:
         extras = {vector: data[:, 5 + 2 * k] for k, vector in enumerate(extra)}
         return data[:, 0], data[:, 1], data[:, 3], extras
 
-    def isolated(self, times, signal, name, delay):
-        """Dark level one bit before an isolated one, and the one itself, at the sampling delay."""
+    def isolated(self, times, signal, name, phase=harness.CLOCK_PHASE):
+        """Dark level one bit before an isolated one, and the one itself, at the clock phase."""
         iso = self.section(name)
-        dark, peak = np.interp(harness.sample_times(iso.start - harness.BIT_TIME, 2, delay), times, signal)
+        dark, peak = np.interp(harness.sample_times(iso.start - harness.BIT_TIME, 2, phase), times, signal)
         return float(dark), float(peak)
 
-    def eye(self, times, signal, isolated, prbs, delay):
-        baseline, peak = self.isolated(times, signal, isolated, delay)
+    def eye(self, times, signal, isolated, prbs, phase=harness.CLOCK_PHASE):
+        baseline, peak = self.isolated(times, signal, isolated, phase)
         section = self.section(prbs)
-        values = np.interp(harness.sample_times(section.start, section.bits.size, delay), times, signal)
+        values = np.interp(harness.sample_times(section.start, section.bits.size, phase), times, signal)
         return eye.eye_opening(values, section.bits, peak, baseline)

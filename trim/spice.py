@@ -2,6 +2,7 @@
 # spice.py                     ngspice runs inside a sign-off command bench
 # ============================================================================
 
+import contextlib
 import os
 import re
 import subprocess
@@ -10,6 +11,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+PRODUCTION_VDD = 1.8
+PRODUCTION_TEMP = 27
+# a copy of the corner's header that replaces it while the trim runs
+_header = None
 
 
 class SimulationError(RuntimeError):
@@ -26,7 +31,35 @@ def environment():
     for path in (header, netlist):
         if not Path(path).is_file():
             raise SimulationError(f"missing {path}")
-    return Path(header), Path(netlist), Path(folder)
+    return Path(_header or header), Path(netlist), Path(folder)
+
+
+def production_header(text):
+    """The corner's header with its supply and temperature set to the production condition."""
+    text, temps = re.subn(r"^\.temp\s+\S+[ \t]*$", f".temp {PRODUCTION_TEMP}", text, flags=re.M | re.I)
+    text, supplies = re.subn(r"^\.param\s+vdd\s*=\s*\S+[ \t]*$", f".param vdd={PRODUCTION_VDD}", text,
+                             flags=re.M | re.I)
+    if temps != 1 or supplies != 1:
+        raise SimulationError("the corner's header needs exactly one .temp line and one .param vdd line")
+    return (f"* the corner's header at the production condition, {PRODUCTION_VDD} V and {PRODUCTION_TEMP} C\n"
+            + text)
+
+
+@contextlib.contextmanager
+def production_condition():
+    """Runs inside take the corner's process, resistors, capacitors and mismatch at 1.8 V and 27 C."""
+    global _header
+    header, _, folder = environment()
+    copy = folder / "production_header.spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    copy.write_text(production_header(header.read_text()))
+    print(f"production trim at {PRODUCTION_VDD} V and {PRODUCTION_TEMP} C: the corner's header copied to "
+          f"{copy.name} with its .temp and .param vdd lines changed")
+    _header = copy
+    try:
+        yield PRODUCTION_VDD
+    finally:
+        _header = None
 
 
 def supply():

@@ -177,20 +177,22 @@ C {lab_pin.sym} 380 1000 0 0 {name=l106 lab=vbpf}
 C {lab_pin.sym} 420 1030 0 0 {name=l107 lab=rep_pre}
 C {lab_pin.sym} 420 1000 0 0 {name=l108 lab=vdd}
 T {5 units} 410 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 1000 0 0 {name=RGR W=2 L=36.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 1000 0 0 {name=RGR W=2 L=38.104 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 970 0 0 {name=l109 lab=rg_top_r}
 C {lab_pin.sym} 600 1030 0 0 {name=l110 lab=rep_pre}
 C {lab_pin.sym} 580 1000 0 0 {name=l111 lab=vss}
-T {6.2k levels rep_pre with pre_out} 610 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1000 0 0 {name=C1R W=21.53 L=21.53 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {RG's length at half its width, twice RG} 610 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1000 0 0 {name=C1R W=15.22 L=15.22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 800 970 0 0 {name=l112 lab=eq_rep}
 C {lab_pin.sym} 800 1030 0 0 {name=l113 lab=rep_pre}
-T {same network as main} 810 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 1000 0 0 {name=R1BR W=1 L=69.7 model=res_high_po spiceprefix=X mult=1}
+T {main network at half width: twice its resistance, half C1, so
+rep_pre carries half the main equalizer current and its dark
+level tracks pre_out over temperature} 810 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 1000 0 0 {name=R1BR W=0.5 L=69.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 970 0 0 {name=l114 lab=rep_pre}
 C {lab_pin.sym} 1000 1030 0 0 {name=l115 lab=n4r}
 C {lab_pin.sym} 980 1000 0 0 {name=l116 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 1000 0 0 {name=R1S4R W=1 L=104.58 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 1000 0 0 {name=R1S4R W=0.5 L=104.58 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 970 0 0 {name=l117 lab=n4r}
 C {lab_pin.sym} 1200 1030 0 0 {name=l118 lab=n3r}
 C {lab_pin.sym} 1180 1000 0 0 {name=l119 lab=vss}
@@ -199,7 +201,7 @@ C {lab_pin.sym} 1220 1170 0 0 {name=l120 lab=n4r}
 C {lab_pin.sym} 1180 1200 0 0 {name=l121 lab=eqb4}
 C {lab_pin.sym} 1220 1230 0 0 {name=l122 lab=n3r}
 C {lab_pin.sym} 1220 1200 0 0 {name=l123 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1400 1000 0 0 {name=R1S3R W=1 L=51.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 1000 0 0 {name=R1S3R W=0.5 L=51.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 970 0 0 {name=l124 lab=n3r}
 C {lab_pin.sym} 1400 1030 0 0 {name=l125 lab=n2r}
 C {lab_pin.sym} 1380 1000 0 0 {name=l126 lab=vss}
@@ -208,7 +210,7 @@ C {lab_pin.sym} 1420 1170 0 0 {name=l127 lab=n3r}
 C {lab_pin.sym} 1380 1200 0 0 {name=l128 lab=eqb3}
 C {lab_pin.sym} 1420 1230 0 0 {name=l129 lab=n2r}
 C {lab_pin.sym} 1420 1200 0 0 {name=l130 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=R1S2R W=1 L=25.27 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=R1S2R W=0.5 L=25.27 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 970 0 0 {name=l131 lab=n2r}
 C {lab_pin.sym} 1600 1030 0 0 {name=l132 lab=n1r}
 C {lab_pin.sym} 1580 1000 0 0 {name=l133 lab=vss}
@@ -217,7 +219,7 @@ C {lab_pin.sym} 1620 1170 0 0 {name=l134 lab=n2r}
 C {lab_pin.sym} 1580 1200 0 0 {name=l135 lab=eqb2}
 C {lab_pin.sym} 1620 1230 0 0 {name=l136 lab=n1r}
 C {lab_pin.sym} 1620 1200 0 0 {name=l137 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1800 1000 0 0 {name=R1S1R W=1 L=12.05 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 1000 0 0 {name=R1S1R W=0.5 L=12.05 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 970 0 0 {name=l138 lab=n1r}
 C {lab_pin.sym} 1800 1030 0 0 {name=l139 lab=n0r}
 C {lab_pin.sym} 1780 1000 0 0 {name=l140 lab=vss}
@@ -226,7 +228,7 @@ C {lab_pin.sym} 1820 1170 0 0 {name=l141 lab=n1r}
 C {lab_pin.sym} 1780 1200 0 0 {name=l142 lab=eqb1}
 C {lab_pin.sym} 1820 1230 0 0 {name=l143 lab=n0r}
 C {lab_pin.sym} 1820 1200 0 0 {name=l144 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2000 1000 0 0 {name=R1S0R W=1 L=5.44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 1000 0 0 {name=R1S0R W=0.5 L=5.44 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 970 0 0 {name=l145 lab=n0r}
 C {lab_pin.sym} 2000 1030 0 0 {name=l146 lab=eq_rep}
 C {lab_pin.sym} 1980 1000 0 0 {name=l147 lab=vss}
@@ -235,8 +237,8 @@ C {lab_pin.sym} 2020 1170 0 0 {name=l148 lab=n0r}
 C {lab_pin.sym} 1980 1200 0 0 {name=l149 lab=eqb0}
 C {lab_pin.sym} 2020 1230 0 0 {name=l150 lab=eq_rep}
 C {lab_pin.sym} 2020 1200 0 0 {name=l151 lab=vss}
-T {same segments and switches} 2010 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 1000 0 0 {name=R2R W=1 L=9.284 model=res_high_po spiceprefix=X mult=1}
+T {same lengths and switches} 2010 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 1000 0 0 {name=R2R W=0.5 L=9.284 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 970 0 0 {name=l152 lab=eq_rep}
 C {lab_pin.sym} 2200 1030 0 0 {name=l153 lab=vss}
 C {lab_pin.sym} 2180 1000 0 0 {name=l154 lab=vss}

@@ -20,19 +20,16 @@ C {lab_pin.sym} 220 -650 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 220 -590 0 1 {name=l2 lab=tail1}
 C {lab_pin.sym} 180 -620 0 0 {name=l3 lab=vbp}
 C {lab_pin.sym} 220 -620 0 1 {name=l4 lab=vdd}
-T {22 copies of the 10 uA vbp unit as fingers (220 uA
-at tt), the most that the power budget leaves for noise} 310 -630 0 0 0.15 0.15 {}
+T {22 vbp units as fingers, the most that the power
+budget leaves for noise} 310 -630 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -420 0 0 {name=M2 L=0.25 W=700 nf=140 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 -450 0 1 {name=l5 lab=tail1}
 C {lab_pin.sym} 20 -390 0 1 {name=l6 lab=mid_n}
 C {lab_pin.sym} -20 -420 0 0 {name=l7 lab=inp}
 C {lab_pin.sym} 20 -420 0 1 {name=l8 lab=vdd}
-T {hvt with its body at vdd lifts tail1, so mid_n has room
-at ff_hot (149 mV of margin, postamp bench, schematic).
-Weak inversion for the noise. Cin is 0.83 pF at tt, as
-in the first cut, because eq_out settles slower under a
-larger load and the trim window shrinks (trim bench,
-schematic)} 110 -430 0 0 0.15 0.15 {}
+T {hvt, body at vdd: lifts tail1 for mid_n's headroom at
+ff_hot. Weak inversion for noise, width held at 0.83 pF
+of Cin, since a larger load slows eq_out} 110 -430 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 -420 0 0 {name=M3 L=0.25 W=700 nf=140 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 720 -450 0 1 {name=l9 lab=tail1}
 C {lab_pin.sym} 720 -390 0 1 {name=l10 lab=mid_p}
@@ -43,10 +40,8 @@ C {sky130_fd_pr/res_high_po.sym} 20 -220 0 0 {name=R1 W=2 L=33 model=res_high_po
 C {lab_pin.sym} 20 -250 0 1 {name=l13 lab=mid_n}
 C {lab_pin.sym} 20 -190 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 0 -220 0 0 {name=l15 lab=vss}
-T {5.6 kohm, mid_n at 0.61 V (tt) and 0.77 V (ff_hot),
-postamp bench, schematic. The stage gain gm R, near 11,
-holds over corners because gm/Id falls with temperature
-as the bias raises I R} 130 -230 0 0 0.15 0.15 {}
+T {5.6k, stage gain near 11; it holds over corners as
+gm/Id falls with temperature while the bias raises I R} 130 -230 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 720 -220 0 0 {name=R2 W=2 L=33 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 720 -250 0 1 {name=l16 lab=mid_p}
 C {lab_pin.sym} 720 -190 0 1 {name=l17 lab=vss}
@@ -58,14 +53,12 @@ C {lab_pin.sym} 1420 -650 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1420 -590 0 1 {name=l20 lab=tail2}
 C {lab_pin.sym} 1380 -620 0 0 {name=l21 lab=vbp}
 C {lab_pin.sym} 1420 -620 0 1 {name=l22 lab=vdd}
-T {6 units, 60 uA at tt} 1510 -630 0 0 0.15 0.15 {}
+T {6 units, 60 uA} 1510 -630 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1220 -520 0 0 {name=R5 W=1 L=6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1220 -550 0 1 {name=l23 lab=tail2}
 C {lab_pin.sym} 1220 -490 0 1 {name=l24 lab=deg_p}
 C {lab_pin.sym} 1200 -520 0 0 {name=l25 lab=vss}
-T {2.3 kohm of degeneration keeps stage 2 linear over
-the 1 uA swing (compression under 8% at every corner,
-postamp bench, schematic)} 1330 -530 0 0 0.15 0.15 {}
+T {2.3k degeneration, linear over the 1 uA swing} 1330 -530 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1920 -520 0 0 {name=R6 W=1 L=6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1920 -550 0 1 {name=l26 lab=tail2}
 C {lab_pin.sym} 1920 -490 0 1 {name=l27 lab=deg_n}
@@ -76,8 +69,7 @@ C {lab_pin.sym} 1220 -410 0 1 {name=l29 lab=deg_p}
 C {lab_pin.sym} 1220 -350 0 1 {name=l30 lab=outp}
 C {lab_pin.sym} 1180 -380 0 0 {name=l31 lab=mid_n}
 C {lab_pin.sym} 1220 -380 0 1 {name=l32 lab=vdd}
-T {lvt, so tail2 stays 0.48 V below vdd at ss_hot
-(postamp bench, schematic)} 1310 -390 0 0 0.15 0.15 {}
+T {lvt, for tail2's headroom at ss_hot} 1310 -390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -380 0 0 {name=M6 L=0.35 W=40 nf=8 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 -410 0 1 {name=l33 lab=deg_n}
 C {lab_pin.sym} 1920 -350 0 1 {name=l34 lab=outn}
@@ -99,7 +91,15 @@ T {matched to R3} 2030 -230 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -520 0 0 {name=CS W=26.4 L=26.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1600 -550 0 1 {name=l90 lab=deg_p}
 C {lab_pin.sym} 1600 -490 0 1 {name=l91 lab=deg_n}
-T {1.4 pF across the degeneration puts a zero at 25 MHz
-on the equalizer pole, so one bit after a 1 uA pulse the
-latch input is back within a few percent (trim bench,
-window 70% at tt and ss_hot, extracted core)} 1650 -530 0 0 0.15 0.15 {}
+T {1.4 pF puts a zero near 25 MHz on the equalizer pole,
+so a 1 uA pulse is gone from the latch input one bit on} 1650 -530 0 0 0.15 0.15 {}
+T {band limit} 1200 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 0 0 0 {name=CLP W=6.9 L=6.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l92 lab=outp}
+C {lab_pin.sym} 1220 30 0 1 {name=l93 lab=vss}
+T {100 fF with the 11k load cuts the noise above the
+bit rate; more costs the window at ss} 1330 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 0 0 0 {name=CLN W=6.9 L=6.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1920 -30 0 1 {name=l94 lab=outn}
+C {lab_pin.sym} 1920 30 0 1 {name=l95 lab=vss}
+T {matched to CLP} 2030 -10 0 0 0.15 0.15 {}

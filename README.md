@@ -25,6 +25,29 @@ extraction.
       slice[7:0]    +-----------+   [bias: beta multiplier, start-up, bias_ok] <-- pd
 ```
 
+## Pins
+
+The macro's pins are listed below. Every digital input is a 1.8 V CMOS level.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V |
+| pd_in | analog in | photodiode cathode, anode on vss |
+| clk | in | 50 MHz clock; the latch decides on its rising edge, 19.4 ns after the light's bit edge |
+| pd | in | power-down, active high |
+| eq[4:0] | in | equalizer code, static |
+| slice[7:0] | in | slicing DAC code, offset binary with zero at 48 |
+| dout | out | retimed bit, 1 for light |
+| ready | out | high once the wake-up sequence has ended |
+| test | in | test mode, active high; low in mission mode |
+| test_p, test_n | analog out | latch input through a buffer in test mode (10 pF tester load); held at vss in mission mode |
+
+A part is trimmed once, on the tester, at 1.8 V and 27 C through these pins
+alone, and its eq and slice codes are then held over the whole range. Every
+bench of the sign-off does the same: it trims at 1.8 V and 27 C on the
+corner's process and then runs at the corner's supply and temperature with
+the codes held.
+
 ## Results
 
 The table below lists the main figures from one whole sign-off run of
