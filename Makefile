@@ -74,19 +74,23 @@ receive: all
 # at the two cold crossings, outside the sign-off
 CROSSING_BENCHES  := startup slice_dac postamp latch trim_range stability wake
 CROSSING_FUNCTION := ff_cold_low ss_cold_high
+# A bench that fails at one crossing is printed and the others still run;
+# the target fails at the end.
 crossings: all
 	@mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do \
+	@failed=""; \
+	for bench in $(CROSSING_BENCHES); do \
 	  signoff sim signoff/crossings/crossings.toml $$bench --samples 0 --out build/crossings/$$bench \
-	    >build/crossings/$$bench.txt 2>&1 || { cat build/crossings/$$bench.txt; exit 1; }; \
+	    >build/crossings/$$bench.txt 2>&1 || failed="$$failed $$bench"; \
 	  cat build/crossings/$$bench.txt; \
-	done
-	@for corner in $(CROSSING_FUNCTION); do \
+	done; \
+	for corner in $(CROSSING_FUNCTION); do \
 	  signoff sim signoff/crossings/crossings.toml function --corner $$corner --samples 0 \
 	    --out build/crossings/function_$$corner >build/crossings/function_$$corner.txt 2>&1 \
-	    || { cat build/crossings/function_$$corner.txt; exit 1; }; \
+	    || failed="$$failed function_$$corner"; \
 	  cat build/crossings/function_$$corner.txt; \
-	done
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
 
 # the channel model's long records at the typical corner, outside the sign-off
 records: all

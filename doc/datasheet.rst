@@ -23,10 +23,11 @@ on the rising clock edge.
 
 A beta-multiplier bias with start-up feeds every block, and a sequencer on
 the clock releases the blocks in order after power-down. The sequencer is
-synthesisable SystemVerilog and runs in ngspice through d_cosim. A Verilog-A
-model of the linear channel, whose parameters are extracted from block runs
-at the corner, serves the records that are too long for transistor
-simulation.
+synthesisable SystemVerilog and runs in ngspice through d_cosim. In test mode
+a buffer brings the latch input out to two pins, so the production trim reads
+only pins. A Verilog-A model of the linear channel, whose parameters are
+extracted from block runs at the corner, serves the records that are too long
+for transistor simulation.
 
 The front-end core (both preamplifiers, both equalizers with their switches
 and both Rr) is drawn in Magic and simulated from its extraction with
@@ -115,7 +116,19 @@ bit after a 1 uA pulse the latch input is back within a few percent. A
 100 fF MIM from each output to vss limits the noise bandwidth at the latch
 input. The gain is 14.3 to 15.1 over the corners.
 
-4.2 Power-down and wake-up
+4.2 Test output
+---------------
+
+With test high, a PMOS follower (100 uA) and an NMOS follower (about 1.3 mA,
+gm near 14 mS) a side buffer lat_p and lat_n onto test_p and test_n. Their
+current sources take the vbp units of the bias block through series
+switches, so vbp carries the same load in both modes. With test low the
+switches are open and the pins, the followers' sources and the sink's mirror
+are pulled to vss. The buffer's load on each latch input stays in every
+bench, about 1 fF in test mode and 5 to 6 fF in mission mode (test_out
+bench, schematic).
+
+4.3 Power-down and wake-up
 --------------------------
 
 With pd high the bias lines are pulled to their rails, M1 and the PMOS loads
@@ -184,49 +197,63 @@ held and test low.
 The table below gives each row of the specification and each row of the
 project's own with its figure at each corner. Every figure comes from one
 whole sign-off run of .ci/run in a clean clone (signoff run
-signoff/teloq.toml). The macro benches simulate fe_core from its extraction
-(capacitance) and every other block from its schematic, and the block
-benches simulate schematics. Rows with samples give their range over the
-fixed seeds at tt (ten for function and window, five for wake), or their
-sigma where the limit says so. The model row compares the Verilog-A model
-with the transistors, extracted core, at tt only.
+signoff/teloq.toml). Every after-trim figure is taken with the codes of the
+1.8 V, 27 C trim of section 5 held at the corner's own supply and
+temperature, at the clock phase of section 3. The macro benches simulate
+fe_core from its extraction (capacitance) and every other block from its
+schematic, and the block benches simulate schematics. Rows with samples give
+their range over the fixed seeds at tt (ten for function and window, five for
+wake), each seed trimmed at 27 C, or their sigma where the limit says so. The
+model row compares the Verilog-A model with the transistors, extracted core,
+at tt only.
 
 ======================= ============== =========== ======== ======== ======== =========== =========
 Row                     Limit          tt          ss_cold  ss_hot   ff_hot   Bench       Source
 ======================= ============== =========== ======== ======== ======== =========== =========
-noise, nA rms           6 max          4.44        3.87     4.72     5.32     noise       extracted
-eye_sensitivity, %      70 min         95.5        95.1     95.8     97.8     trim        extracted
-eye_overload, %         50 min         91.7        86.5     93.5     97.6     trim        extracted
-trim_low, %             70 max         45.4        51.8     53.8     39.9     trim_range  extracted
-trim_high, %            130 min        157.5       179.9    182.3    137.4    trim_range  extracted
-trim_step, %            5 max          3.94        4.47     4.79     4.12     trim_range  extracted
+noise, nA rms           6 max          4.44        3.86     4.72     5.31     noise       extracted
+eye_sensitivity, %      70 min         93.9        91.6     93.1     97.3     trim        extracted
+eye_overload, %         50 min         89.7        82.4     90.4     97.0     trim        extracted
+trim_low, %             70 max         45.5        51.8     53.8     39.9     trim_range  extracted
+trim_high, %            130 min        157.5       180.0    182.4    137.5    trim_range  extracted
+trim_step, %            5 max          3.94        4.47     4.80     4.12     trim_range  extracted
 function, bits          0              0           0        0        0        function    extracted
 function_mismatch, bits 0              0                                      function    extracted
-wake, us                2 max          1.37        1.39     1.55     1.35     wake        extracted
-wake_mismatch, us       2 max          1.33-1.37                              wake        extracted
-power, mW               2 max          1.874                                  supply      extracted
-power_down, uA          2 max at 85 C  0.019       0.005    0.005    0.102    supply      extracted
+wake, us                2 max          1.73        1.79     1.83     1.77     wake        extracted
+wake_mismatch, us       2 max          1.73-1.77                              wake        extracted
+power, mW               2 max          1.864                                  supply      extracted
+power_down, uA          2 max at 85 C  0.022       0.007    0.007    0.109    supply      extracted
 bias_start, ns          500 max        214         201      149      174      startup     schematic
 bias_ramp               1 min          1           1        1        1        startup     schematic
 bias_loop               0.9 max        0.59        0.56     0.58     0.62     bias_loop   schematic
-loop_stability, deg     45 min         65.9        68.7     68.4     62.7     stability   extracted
-model_agreement, points 5 max          0.37                                   model       model
+loop_stability, deg     45 min         65.8        68.7     68.4     62.6     stability   extracted
+model_agreement, points 5 max          0.70                                   model       model
 logic_bench, failures   0              0                                      logic_bench RTL
 logic_reset, unknowns   0              0                                      logic_bench RTL
 logic_setup, ns         0 min          4.12                                   logic_flow  routed
-logic_hold, ns          0 min          0.162                                  logic_flow  routed
+logic_hold, ns          0 min          0.157                                  logic_flow  routed
 logic_route             0 max          0                                      logic_flow  routed
-trim_window, %          40 min         70.1        67.6     69.5     88.4     trim        extracted
-window_mismatch, %      40 min         69.0-81.3                              function    extracted
-ref_settle, uV          50 max         3.3         38.3     35.6     26.9     wake        extracted
+trim_window, %          40 min         62.0        52.4     65.4     85.3     function    extracted
+window_mismatch, %      40 min         50.7-70.5                              function    extracted
+noise_margin, sigma     7 min          7.98        7.75     8.38     7.13     function    extracted
+sampling_window, ns     2 min          2.8         2.6      3.3      2.4      function    extracted
+ref_settle, uV          50 max         22.2        9.2      38.0     38.4     wake        extracted
 bias_ok_time, ns        250 max        59          76       91       51       startup     schematic
 ======================= ============== =========== ======== ======== ======== =========== =========
 
 The stability row gives the lesser of the two loops. The vb_in regulator has
-69.4 to 70.0 degrees and the slicing DAC's loop 62.7 to 68.7 degrees. The
+69.4 to 70.0 degrees and the slicing DAC's loop 62.6 to 68.7 degrees. The
 logic rows come from the sequencer's Icarus testbenches and from its routed
-netlist at the slow and fast library corners (section 9). The block rows
-below come from the same run, on schematics.
+netlist at the slow and fast library corners (section 9). noise_margin is
+the worst bit of the function pattern, read over the latch's 1 ns aperture
+from a held-code run with the clock held low, over the rms noise at the latch
+input. That noise is the .noise density integrated from 10 kHz to 500 MHz
+(2.68 to 3.07 mV) and an estimate of the StrongARM's own input noise (0.48 to
+0.57 mV), both estimates. sampling_window is the distance from the clock
+phase to the nearer end of the phases, on a 0.1 ns grid, at which every bit
+stays on its side over the aperture. Those phases run from 15.1 to 22.2 ns
+at tt, 16.8 to 22.9 at ss_cold, 16.1 to 23.2 at ss_hot and 12.0 to 21.8 ns
+at ff_hot after the light's bit edge. The block rows below come from the same
+run, on schematics.
 
 ======================= ============== =========== ======== ======== ======== ==========
 Row                     Limit          tt          ss_cold  ss_hot   ff_hot   Bench
@@ -235,8 +262,8 @@ postamp_saturation, mV  100 min        423         347      271      149      po
 postamp_gain            11.1 to 23.6   14.8        14.9     15.1     14.3     postamp
 postamp_linearity, %    -10 to 10      4.2         7.3      3.4      3.3      postamp
 postamp_noise, nV/rtHz  4 max          3.67        3.56     4.28     3.79     postamp
-kickback, mV            30 max         15.7        14.7     15.9     16.5     postamp
-kickback_residual, mV   5 max          1.43        1.91     1.81     0.97     postamp
+kickback, mV            30 max         9.8         6.9      8.4      10.6     postamp
+kickback_residual, mV   5 max          1.55        2.91     3.51     0.92     postamp
 latch_offset, mV        5 max, sigma   3.18                                   latch
 latch_decision, ns      3 max          1.47        2.05     1.84     1.21     latch
 dac_lsb, nA             7.3 to 12.5    9.07        8.09     7.96     10.52    slice_dac
@@ -246,23 +273,28 @@ dac_monotonic           1 min          1           1        1        1        sl
 dac_window_steps, LSB   0.9 max        0.15-0.51                              slice_dac
 dac_carry_64, LSB       0.5 max, sigma 0.33                                   slice_dac
 dac_settle, LSB         0.2 max        0.020       0.024    0.103    0.016    slice_dac
+test_out_bandwidth, MHz 100 min        240         218      179      248      test_out
+test_out_off, nA        50 max         0.18        0.03     1.62     6.28     test_out
+test_out_isolation, dB  60 min         80.9        80.7     76.8     80.0     test_out
 ======================= ============== =========== ======== ======== ======== ==========
 
 The other carries of the DAC have a DNL sigma of 0.12 (code 56), 0.15 (80),
-0.18 (96) and 0.15 LSB (112).
+0.18 (96) and 0.15 LSB (112). The test output's rows are taken in test mode
+(bandwidth, with 10 pF on each pin) and in mission mode (current and
+attenuation from a 50 ohm source on test_p to the latch input, at 50 MHz).
 
 The trim codes and levels from the trim bench of the same run are listed
-below. Zt is the low-frequency transimpedance from the photodiode to the
-latch input, and the offset is the dark latch-input level at which dout
-flips.
+below. The trim ran at 1.8 V and 27 C, so ss_cold and ss_hot share their
+codes. Zt is the low-frequency transimpedance from the photodiode to the test
+output, the window is that of the confirming transient at the test output,
+and the offset is the dark test-output level at which dout flips.
 
 ========= ======= ========== ========= ============== ========== ===========
-Corner    eq code slice code delay, ns threshold, mV  Zt, kohm   offset, mV
+Corner    eq code slice code window, % threshold, mV  Zt, kohm   offset, mV
 ========= ======= ========== ========= ============== ========== ===========
-tt        15      62         20.25     8.7            421        -1.32
-ss_cold   12      66         20.50     28.3           530        -0.02
-ss_hot    11      62         20.50     10.2           495        -0.22
-ff_hot    20      55         19.75     -11.1          278        0.15
+tt        15      61         58.0      6.66           334        1.25
+ss        12      63         46.1      16.82          442        1.09
+ff        20      59         74.4      0.03           233        0.16
 ========= ======= ========== ========= ============== ========== ===========
 
 The figures below show the eye at the latch input at tt from the function
@@ -342,7 +374,7 @@ the netlist (the extracted fe_core and the ref_filter schematic) and
 measured on the kit's MIM model at the corner, which fixes the scale of the
 equalizer and of the reference filter. The bench then simulates the model and
 the transistors on the same PRBS7 light, started awake, and samples both at
-the rising edge of the same clock source at the trim's sampling delay. Its log
+the rising edge of the same clock source at the clock phase of section 3. Its log
 lists every parameter with the run that gave it. The main parameters at tt,
 from the model bench of the sign-off run, are listed below.
 
@@ -352,44 +384,45 @@ Parameter Value at tt  Block run
 rr        40.1 kohm    AC, impedance of pd_in (fit within 1.8%)
 cin       157 fF       AC, pd_in less the 1 pF photodiode
 cgd       13.1 fF      AC, pd_in against the pre_out gain; Miller 180 fF
-p1        -12.73       DC sweep, pre_out against the gate (fit within 0.04 mV)
-p3        563 V^-2     DC sweep, the main compression term
+p1        -12.73       DC sweep, pre_out against the gate (fit within 0.03 mV)
+p3        561 V^-2     DC sweep, the main compression term
 go        0.353 mS     AC, pre_out over the gate (fit within 2.0%)
 cpre      76 fF        AC, pre_out over the gate, less cgd
 c1        0.940 pF     kit MIM model, size from the extracted fe_core
 r1        55.8 kohm    AC, eq_out over pre_out at code 15 (fit within 5.6%)
 r2        3.31 kohm    AC, eq_out over pre_out
-ceq       891 fF       AC, eq_out over pre_out
-rf        69.5 kohm    AC, ref over eq_out
+ceq       890 fF       AC, eq_out over pre_out
+rf        71.9 kohm    AC, ref over eq_out (fit within 2.6%)
 cf        20.1 pF      kit MIM model, size from the ref_filter netlist
-cx        435 fF       AC, ref over eq_out
+cx        438 fF       AC, ref over eq_out
 a0        14.88        DC sweep, latch input over eq_out - ref
 vlim      0.965 V      DC sweep, latch input over eq_out - ref
 fz        24.2 MHz     AC, latch input over eq_out - ref (fit within 0.1%)
-fp1       45.2 MHz     AC, latch input over eq_out - ref
-fp2       141 MHz      AC, latch input over eq_out - ref
-fp3       423 MHz      AC, latch input over eq_out - ref
-fz2       -1.09 GHz    AC, latch input over eq_out - ref
+fp1       42.7 MHz     AC, latch input over eq_out - ref
+fp2       122 MHz      AC, latch input over eq_out - ref
+fp3       157 MHz      AC, latch input over eq_out - ref
+fz2       -1.11 GHz    AC, latch input over eq_out - ref
 ========= ============ =====================================================
 
 8.3 Agreement
 -------------
 
-At tt the model's eye at 0.2 uA is 95.58% against 95.21% on the transistors,
-0.37 points apart (model_agreement, at most 5). At 1 uA the two are 92.01 and
-91.91%. The transistors' run has the latch clocked, so their figure holds the
+At tt the model's eye at 0.2 uA is 94.29% against 93.59% on the transistors,
+0.70 points apart (model_agreement, at most 5). At 1 uA the two are 90.45 and
+89.98%. The band limit at the latch input appears in the model as the third
+pole, now at 157 MHz. The transistors' run has the latch clocked, so their figure holds the
 latch's kickback, which the model leaves out. The model bench was also run
 once at the other corners outside the sign-off (signoff sim, fe_core
-extracted), with the results below.
+extracted, codes of the 27 C trim held), with the results below.
 
 ======== ======= =========== =========== =========== =========== ===========
                  transistors model       error       transistors model
 Corner   eq code 0.2 uA, %   0.2 uA, %   points      1 uA, %     1 uA, %
 ======== ======= =========== =========== =========== =========== ===========
-tt       15      95.21       95.58       0.37        91.91       92.01
-ss_cold  12      94.97       95.95       0.98        86.72       85.76
-ss_hot   11      95.57       96.01       0.44        93.75       93.31
-ff_hot   20      97.54       98.05       0.50        97.80       98.08
+tt       15      93.59       94.29       0.70        89.98       90.45
+ss_cold  12      91.65       93.21       1.56        82.58       82.25
+ss_hot   12      93.57       95.20       1.64        91.32       92.90
+ff_hot   20      96.94       97.56       0.63        97.15       97.56
 ======== ======= =========== =========== =========== =========== ===========
 
 The figure below shows the latch input of both around the isolated pulses,
@@ -402,16 +435,17 @@ from the model bench of the sign-off run.
 
 make records runs the model's long records once at tt (signoff sim with
 signoff/records/records.toml, outside the sign-off). It trims the macro,
-extracts the model with a DC sweep to 3.2 uA, and keeps the trim's codes and
-sampling delay for every record. The figures below are from one such run
-and come from the model, with its parameters extracted from the macro with
-fe_core extracted.
+extracts the model with a DC sweep to 3.2 uA, and keeps the trim's codes
+(eq 15, slice 61) and the clock phase of section 3 for every record. The
+figures below are from one such run on the design of this datasheet and come
+from the model, with its parameters extracted from the macro with fe_core
+extracted.
 
 The eye over the photocurrent, with one trim, is listed below.
 
 =================== ===== ===== ===== ===== ===== ===== ===== ===== =====
 Peak current, uA    0.1   0.15  0.2   0.3   0.5   0.7   1.0   1.4   2.0
-Eye, %              95.3  95.5  95.4  95.2  94.6  93.7  91.5  87.9  79.7
+Eye, %              94.1  94.2  94.1  93.9  93.3  92.2  89.9  86.0  77.5
 =================== ===== ===== ===== ===== ===== ===== ===== ===== =====
 
 The eye at 0.2 uA over the 32 equalizer codes follows. Each code's equalizer
@@ -420,13 +454,13 @@ is the trimmed one's.
 
 ====== ===== ===== ===== ===== ===== ===== ===== =====
 Codes  0     1     2     3     4     5     6     7
-Eye, % 28.3  35.3  41.9  48.0  53.7  59.0  63.9  68.5
+Eye, % 23.1  30.6  37.6  44.2  50.3  55.8  61.1  65.9
 Codes  8     9     10    11    12    13    14    15
-Eye, % 72.4  76.3  80.0  83.4  86.7  89.6  92.5  95.1
+Eye, % 70.0  74.1  78.0  81.6  85.0  88.1  91.0  93.8
 Codes  16    17    18    19    20    21    22    23
-Eye, % 97.1  97.1  96.4  94.6  92.4  90.4  88.4  86.6
+Eye, % 95.7  95.8  95.0  94.3  93.2  91.2  89.2  87.3
 Codes  24    25    26    27    28    29    30    31
-Eye, % 84.7  83.0  81.4  79.8  78.3  76.9  75.5  74.1
+Eye, % 85.4  83.6  82.0  80.4  78.8  77.3  75.9  74.5
 ====== ===== ===== ===== ===== ===== ===== ===== =====
 
 The trim's flatness criterion takes code 15, which is 2 points short of the
@@ -434,24 +468,21 @@ model's best eye at codes 16 and 17. Both lie well above the 70% of the
 specification.
 
 The long run sends 64 periods of PRBS7 (8128 bits) at 0.2 uA with input
-noise from two seeded trrandom sources, a white current of 0.761 pA/rtHz and
+noise from two seeded trrandom sources, a white current of 0.760 pA/rtHz and
 a voltage through 10 fF whose current rises with f^2 to 1.85 pA/rtHz at
 100 MHz. Together they match the .noise input density of the trimmed macro
-within 12.8% from 1 to 100 MHz. The noise at the latch input is 3.23 mV rms
-at the sampling instants, the least margin from the production threshold is
-5.85 times that, and no bit of the 8128 is wrong. That margin corresponds to
-an error rate near 3e-9 if the noise is Gaussian, so a run of this length is
-expected to show no error. The rms noise agrees with the sized density
-integrated through the model's AC response to 300 MHz (3.21 mV). It is
-larger than the Personick figure scales to (4.44 nA, about 1.8 mV at the
-latch input), because the channel's noise bandwidth is wider than the
-raised-cosine output that the Personick integrals assume, and the f^2 part
-keeps rising above the bit rate.
+within 12.4% from 1 to 100 MHz. The noise at the latch input is 2.80 mV rms
+at the sampling instants, the same as the .noise density at the latch input
+integrated to 500 MHz in the function bench at tt (2.80 mV). The least
+margin from the latch's trip point at the clock edge is 9.12 times that, and
+no bit of the 8128 is wrong. The margin of the noise_margin row (7.98 at tt)
+is smaller, because it is the worst over the latch's 1 ns aperture and
+includes the latch's own noise.
 
 9. Sequencer logic
 ==================
 
-rtl/wake_seq.sv is the sequencer of section 4.2: a clock gate, a two-stage
+rtl/wake_seq.sv is the sequencer of section 4.3: a clock gate, a two-stage
 reset synchroniser released from pd and bias_ok, a 7-bit saturating counter
 and registered outputs. In ngspice it runs in d_cosim through Icarus, and each
 output drives the analog blocks through a kit buffer. For the OpenROAD flow
@@ -492,10 +523,11 @@ fe_core is drawn by one Magic Tcl script (layout/fe_core.tcl, make layout)
 and takes 17,821 um2. M1 and the replica's M1 are 14 unit fingers of 6 um
 with dummies, in common centroid, and the PMOS loads are interleaved. The two
 Rr are nested U resistors between dummies, and the two equalizers sit side by
-side with C1 as MIM. The sign-off of signoff/fe_core.toml finds no DRC error in
-KLayout's deck or Magic's, an LVS match, and core_trim_coverage of 53.9
-(tt), 47.5 (ss_cold), 45.5 (ss_hot) and 39.7% (ff_hot) on the extracted core,
-against at least 30. The extracted core's input time constant is 3.3% longer
+side with C1 as MIM. The replica's segments are drawn at half the main ones'
+width and C1R at half the area. The sign-off of signoff/fe_core.toml finds no
+DRC error in KLayout's deck or Magic's, an LVS match, and core_trim_coverage
+of 53.5 (tt), 47.1 (ss_cold), 45.0 (ss_hot) and 40.6% (ff_hot) on the
+extracted core, against at least 30. The extracted core's input time constant is 3.3% longer
 than the schematic's.
 
 .. image:: fe_core_layout.png
@@ -509,7 +541,15 @@ own is not met: the post-amplifier's input noise is 4.28 nV/rtHz at ss_hot
 against the plan's 4 nV/rtHz (postamp bench, schematic) after three recorded
 attempts. No row of the specification depends on it, and the macro's noise
 row is met at every corner. The stretch row of 4 nA rms is met at ss_cold
-only (3.87 nA), and gates nothing.
+only (3.86 nA), and gates nothing.
+
+The macro does not yet reject supply ripple: 10 mV pp on vdd reaches the
+latch input amplified (0.47 V/V at 1 MHz to 5.7 V/V at 25 MHz at tt) and
+closes the 0.2 uA eye. Its rows (supply_rejection and function_ripple) are
+not built yet and stand in signoff/pending, as does the layout of every block
+but fe_core. At the two cold crossings that the locked corners leave out, ff
+at 1.7 V and ss at 1.9 V, the held-code noise margin is 6.43 and 6.46
+(section 6 gives the locked corners).
 
 The antenna rules of the drawn core are not run by the sign-off. The channel
 model is compared with the transistors at tt only, as the specification asks,

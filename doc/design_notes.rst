@@ -587,17 +587,17 @@ clock at 19.5 ns, no band limit                 7.60   5.98    6.36   4.95
 1: 150 fF from each latch input to vss          7.79   5.07    4.56   4.99
 2: half-scale replica, schematic core           7.95   7.86    9.64   5.69
 2: half-scale replica, clock at 19.0 ns         6.55   7.70    8.47   6.12
-3: half-scale replica and 100 fF, 19.0 ns       7.48   7.23    (a)    7.23
+3: half-scale replica and 100 fF, 19.0 ns       7.49   6.78    8.22   7.09
+3: the same, clock at 19.4 ns (sign-off run)    7.98   7.75    8.38   7.13
 =============================================== ====== ======= ====== ======
-
-(a) ss_hot of attempt 3 is given by the sign-off run in the datasheet.
 
 The band limit alone (attempt 1) cut the noise at the latch input by 17 to
 25%, but it shrank the window at ss and the threshold's drift still set the
 worst bit, so the ratio fell there. The half-scale replica (attempt 2) removed
 most of the drift, and ff_hot was then left short by its noise, which is flat
 to about 70 MHz at the latch input because M1's channel noise rises with
-frequency at the input node. With both (attempt 3) every corner reached 7.
+frequency at the input node. With both (attempt 3) every corner but ss_cold reached 7, and the clock
+phase of 7.5 brought ss_cold there too.
 With 150 fF the window at ss_cold fell to 48% and the ratio at ss_hot to 4.6
 (attempt 1), so 100 fF is kept. The latch's own noise is
 an estimate, 4 kT gamma / (gm T) with gm 0.8 mS and T 0.15 ns from a
@@ -606,12 +606,13 @@ transient of the latch alone at tt and gamma 2, about 0.6 mV rms.
 7.5 Clock phase
 ---------------
 
-The phase is the system's, so one value serves every corner. From the
-held-code runs the error-free range of phases was 13.3 to 21.7 ns at tt,
-15.5 to 22.0 ns at ss_cold and 11.1 to 21.3 ns at ff_hot (schematic core,
-clock at 19.5 ns), and ss_cold's worst bit grew by about 0.5 mV for each
-0.1 ns later (extracted core). 19.0 ns keeps 2 ns from both ends at every corner with most of
-ss_cold's margin.
+The phase is the system's, so one value serves every corner. With the final
+design and the clock at 19.0 ns the error-free range of phases was 15.1 to
+22.2 ns at tt, 16.8 to 22.9 ns at ss_cold, 16.1 to 23.2 ns at ss_hot and
+12.0 to 21.8 ns at ff_hot (signoff sim, extracted core), and ss_cold's worst
+bit grew by about 0.6 mV for each 0.1 ns later. 19.4 ns keeps at least
+2.4 ns from both ends at every corner and lifts ss_cold's ratio from 6.78 to
+7.75.
 
 7.6 A layout variable overwritten
 ---------------------------------
@@ -620,3 +621,36 @@ The equalizer procedure of the core's layout script took the segment width as
 a parameter named width, which the switch code in the same loop also set, so
 every segment after the first switch was drawn at that switch's width. LVS
 caught it (W 0.7 to 2 um against 1 um); the parameter is now segment_width.
+
+7.7 Crossings with held codes
+-----------------------------
+
+make crossings ran once outside CI on the final design. The held-code
+function at ff, 1.7 V, -20 C (resistors and capacitors low) and at ss, 1.9 V,
+-20 C (high) received every bit. Their noise margins, 6.43 and 6.46, are
+below the 7 of the locked corners. At ff, 1.7 V, -20 C the worst bit is
+14.3 mV against 2.23 mV of noise, because the 1 uA post-cursor is largest
+cold at low supply, and at ss, 1.9 V, -20 C the window is 46.8%. The
+sampling window is 2.2 ns at both. These corners are outside the lock, so no
+row judges them.
+
+The block benches met every row at the seven crossing corners but two. The
+post-amplifier's noise is 4.60 nV/rtHz at ff, 1.9 V, 85 C with resistors and
+capacitors high (the pending row of 4.12). The stability bench found no
+operating point at ss, 1.9 V, -20 C: every seeded variant of the vb_in loop's
+run fell back to a transient operating point, so that crossing has no phase
+margin figure and stays a listed miss. The wake-up was 1.73 to 1.89 us
+(1.89 us at ss, 1.7 V, 85 C, resistors and capacitors low), with ref within
+3 to 37 uV when settle falls.
+
+7.8 Sign-off run time
+---------------------
+
+The function session per corner holds the 27 C trim, the clocked held-code
+transient, the held-code run with the clock held low and one .noise, and its
+run time is close to that of the earlier function bench, because the quiet
+run starts awake and takes about 20 seconds. A whole .ci/run in a clean clone,
+with an empty HOME and nothing else running on the machine, took 17.5 minutes
+on eight cores (1051 s, exit 0), against 14.4 minutes before this change.
+The split of that rise between benches was not measured.
+

@@ -6,11 +6,13 @@
 TELOQ design review table
 =========================
 
-The plan was reviewed three times by reviewers who had only the
+The plan was reviewed five times by reviewers who had only the
 specification and the plan: before design work, after the first cut was
-measured at every corner, and after the revision that added the post-amplifier
-zero. Each table gives the failing case, its severity, the fix or the reason
-for none, and the test or run that covers it with its result.
+measured at every corner, after the revision that added the post-amplifier
+zero, after the signed-off macro was tried on cases that its sign-off did not
+run, and before the test output and the band limit went in. Each table
+gives the failing case, its severity, the fix or the reason for none, and the
+test or run that covers it with its result.
 
 Results name their bench. Unless a row says otherwise they come from the
 whole sign-off run of .ci/run in a clean clone, with fe_core extracted
@@ -357,3 +359,164 @@ budget (4.68 nA at tt and 5.27 at ff_hot).
      - No row of its own: the effect of vb_in's impedance is in the window
        and ref_settle figures, which are met.
      - trim_window and ref_settle rows.
+
+4. Review of the signed-off macro on cases outside its sign-off
+===============================================================
+
+The signed-off macro was tried as a customer's test engineer would try it:
+one trim per process at 1.8 V and 27 C held over the range, a sweep of the
+sampling delay, ripple on vdd and a reading of the netlists and the core's
+layout. The revised plan was then read by one more reviewer (R29 to R33).
+R23, R27, R29 and R32 concern the supply and the core's layout and are open
+for the next piece of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, result
+   * - R23
+     - 10 mV pp of ripple on vdd reaches the latch input amplified and closes
+       the 0.2 uA eye.
+     - blocker
+     - Open: a quiet rail for everything that references pre_out and rep_pre
+       to vdd.
+     - Open, listed in signoff/pending (supply_rejection, function_ripple).
+   * - R24
+     - The production trim reads the latch input, which has no pin.
+     - blocker
+     - Test output block (test_out) buffers the latch input onto test_p and
+       test_n in test mode; the trim reads only pins.
+     - tests/test_trim_pins.py: every control block of the trim names only
+       pins, and an inner node or a garbled test-output file fails; passes.
+       Every after-trim row runs on codes from this trim. function, eye and
+       window rows: 0 bits, eyes of 91.6 to 97.3% at 0.2 uA and 82.4 to 97.0%
+       at 1 uA. Met.
+   * - R25
+     - One trim is never held over temperature and supply.
+     - major
+     - Each bench trims at 1.8 V and 27 C and holds the codes at its corner.
+       The threshold's drift came mostly from the replica carrying the main
+       equalizer's current at half bias; the replica is now a half-scale
+       copy (design notes 7.2).
+     - noise_margin row at every corner (function bench): 7.98 (tt), 7.75
+       (ss_cold), 8.38 (ss_hot), 7.13 (ff_hot), at least 7. Met.
+   * - R26
+     - The sampling delay sits at the late edge of the eye.
+     - major
+     - The trim no longer picks a delay; the datasheet gives one clock phase,
+       19.4 ns after the light's bit edge.
+     - sampling_window row (function bench): 2.8, 2.6, 3.3 and 2.4 ns, at least
+       2. Met.
+   * - R27
+     - RG and RGR are not drawn from one unit; the banks have no end
+       dummies.
+     - minor
+     - Open for the core's redraw. RGR is now RG's length at half its width,
+       and the replica's segments are half as wide as the main ones.
+     - fe_core.toml: DRC clean, LVS match, core_trim_coverage 40.6 to 53.5%.
+       The redraw with one unit is open..
+   * - R28
+     - Comments and banners read like a netlist dump in places.
+     - minor
+     - Deck banners start on the title line, the notes of the touched
+       schematics give sizing reasons only, the trim's opening summary is
+       gone, and the design notes are in order.
+     - Read, in the files that this revision touches.
+   * - R29
+     - A filtered load reference cannot quiet pre_out.
+     - blocker
+     - Open, with R23.
+     - Open.
+   * - R30
+     - Seven sigma does not follow from the measured noise.
+     - major
+     - noise_margin: .noise at the latch input from 10 kHz to 500 MHz and an
+       estimate of the latch's own noise, both printed as estimates;
+       half-scale replica and a 100 fF band limit at each latch input.
+     - noise_margin at every corner; make crossings at ff, 1.7 V, -20 C and
+       ss, 1.9 V, -20 C: 6.43 and 6.46, below 7, recorded in design notes 7.7;
+       no row judges them.
+   * - R31
+     - The sampling delay is not the macro's to choose.
+     - major
+     - One clock phase for every corner and bench.
+     - sampling_window, as R26.
+   * - R32
+     - The ripple sweep stops below the clock.
+     - major
+     - Open, with R23.
+     - Open.
+   * - R33
+     - No run-time budget for the new rows.
+     - major
+     - One function session per corner holds the 27 C trim, the clocked
+       held-code transient, a held-code run with the clock low and one
+       .noise.
+     - A whole .ci/run in a clean clone took 17.5 minutes on eight cores
+       (design notes 7.8).
+
+5. Review of the test output and the band limit
+===============================================
+
+The test output, the band limit and the trim through the pins were read,
+before they went in, by one reviewer who had only the specification and the
+revised plan, working by hand calculation and a linear model of the channel
+fitted to measured responses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, result
+   * - T1
+     - 200 to 300 fF at the latch input leave no fixed phase 2 ns inside the
+       error-free range at every corner.
+     - blocker
+     - 100 fF, chosen from held-code runs at every corner (design notes
+       7.4).
+     - sampling_window row: 2.4 to 3.3 ns at the four corners. Met.
+   * - T2
+     - The band limit costs the window and the 1 uA post-cursor at slow RC.
+     - major
+     - The window at the ss corners set the value; 150 fF took ss_cold to
+       48%.
+     - trim_window and window_mismatch rows: trim_window 52.4% at ss_cold and
+       65.4% at ss_hot, window_mismatch 50.7 to 70.5%, at least 40. Met.
+   * - T3
+     - Seven sigma is out of reach with held codes at ff, 1.7 V, -20 C
+       unless the threshold's drift is removed first.
+     - major
+     - The drift was traced to the replica's equalizer current and removed
+       (half-scale replica) before the band limit was sized.
+     - make crossings, held-code function: noise margin 6.43 at ff, 1.7 V, -20
+       C and 6.46 at ss, 1.9 V, -20 C, against 4.5 to 6.3 predicted; below 7
+       and recorded.
+   * - T4
+     - Both new rows would read a clocked waveform that carries the latch's
+       kickback.
+     - major
+     - The levels, the worst bit and the phase range come from a held-code
+       run with the clock held low; bit errors come from the clocked run.
+     - function bench: two transients and one .noise a corner.
+   * - T5
+     - An lvt output follower leaks in mission mode.
+     - minor
+     - Output follower at L=0.25 with its gate and pin pulled to vss.
+     - test_out_off row: 0.03 to 6.3 nA in mission mode, at most 50. Met.
+   * - T6
+     - The trim reads the latch input about 0.8 ns late through the buffer.
+     - minor
+     - No change: the buffer's pole is at 179 to 248 MHz with 10 pF, and the
+       threshold lands on the latch's trip point at tt.
+     - function bench at tt, trim condition: the trip point is 0.5 mV below the
+       window's midpoint at tt.
+

@@ -53,34 +53,41 @@ the codes held.
 The table below lists the main figures from one whole sign-off run of
 `.ci/run` in a clean clone, at the four corners of the specification, with
 the front-end core extracted (capacitance) and every other block as its
-schematic. Noise figures are estimates from .noise.
+schematic. Each part is trimmed through its pins at 1.8 V and 27 C and its
+codes are held at the corner; the clock rises 19.4 ns after the light's bit
+edge. Noise figures are estimates from .noise.
 
 | Row | Limit | tt | Worst corner | Met |
 |---|---|---|---|---|
-| Effective input noise (estimate from .noise) | 6 nA rms | 4.44 | 5.32 at ff_hot | all corners |
-| Eye at 0.2 uA after trim | 70% | 95.5% | 95.1% at ss_cold | all corners |
-| Eye at 1 uA after trim | 50% | 91.7% | 86.5% at ss_cold | all corners |
-| Trim range, shortest and longest zero | 70%, 130% | 45.4%, 157% | 53.8% at ss_hot, 137% at ff_hot | all corners |
-| Largest trim step | 5% | 3.94% | 4.79% at ss_hot | all corners |
-| Bit errors, PRBS7 at 0.2 and 1 uA | 0 | 0 | 0, and 0 in ten mismatch seeds | all corners |
-| Wake-up to correct bits | 2 us | 1.37 us | 1.55 us at ss_hot | all corners |
-| Power at tt | 2 mW | 1.87 mW | | tt |
-| Power-down current at 85 C | 2 uA | 0.019 uA | 0.10 uA at ff_hot | all corners |
+| Effective input noise (estimate from .noise) | 6 nA rms | 4.44 | 5.31 at ff_hot | all corners |
+| Eye at 0.2 uA, codes held | 70% | 93.9% | 91.6% at ss_cold | all corners |
+| Eye at 1 uA, codes held | 50% | 89.7% | 82.4% at ss_cold | all corners |
+| Trim range, shortest and longest zero | 70%, 130% | 45.5%, 158% | 53.8% at ss_hot, 137% at ff_hot | all corners |
+| Largest trim step | 5% | 3.94% | 4.80% at ss_hot | all corners |
+| Bit errors, PRBS7 at 0.2 and 1 uA, codes held | 0 | 0 | 0, and 0 in ten mismatch seeds | all corners |
+| Worst bit over the latch-input noise (estimate) | 7 sigma | 7.98 | 7.13 at ff_hot | all corners |
+| Clock phase to the nearer end of the error-free phases | 2 ns | 2.8 ns | 2.4 ns at ff_hot | all corners |
+| Wake-up to correct bits | 2 us | 1.73 us | 1.83 us at ss_hot | all corners |
+| Power at tt | 2 mW | 1.86 mW | | tt |
+| Power-down current at 85 C | 2 uA | 0.022 uA | 0.11 uA at ff_hot | all corners |
 | Bias start-up | 500 ns | 214 ns | 214 ns at tt | all corners |
 | Bias loop gain | 0.9 | 0.59 | 0.62 at ff_hot | all corners |
-| Phase margin of the vb_in and DAC loops | 45 deg | 65.9 | 62.7 at ff_hot | all corners |
-| Trim coverage of the drawn core | 30% | 53.9% | 39.7% at ff_hot | all corners |
-| Model eye against the transistors, 0.2 uA | 5 points | 0.37 points | | tt |
-| Sequencer setup and hold slack, routed, 5% derate | 0 ns | 4.12 ns, 0.162 ns | hold 0.162 ns at the fast Liberty | slow and fast |
+| Phase margin of the vb_in and DAC loops | 45 deg | 65.8 | 62.6 at ff_hot | all corners |
+| Test output bandwidth with 10 pF, isolation in mission mode | 100 MHz, 60 dB | 240 MHz, 80.9 dB | 179 MHz, 76.8 dB at ss_hot | all corners |
+| Trim coverage of the drawn core | 30% | 53.5% | 40.6% at ff_hot | all corners |
+| Model eye against the transistors, 0.2 uA | 5 points | 0.70 points | | tt |
+| Sequencer setup and hold slack, routed, 5% derate | 0 ns | 4.12 ns, 0.157 ns | hold 0.157 ns at the fast Liberty | slow and fast |
 | Route and DRC violations of the sequencer | 0 | 0 | | routed |
 
 The drawn core has no DRC error and matches its schematic, and every planted
 fault is caught. The model row compares the Verilog-A channel model, with its
-parameters extracted from block runs, against the transistors. The one row
-that is not met, a project row of the post-amplifier's noise, stands in
-`signoff/pending` with its best figure and reason. The datasheet
+parameters extracted from block runs, against the transistors. A project row
+of the post-amplifier's noise is not met and stands in `signoff/pending`
+with its best figure and reason, together with the supply-rejection rows and
+the layout of the other blocks, which are not built yet. The macro does not
+yet reject ripple on vdd (datasheet section 11). The datasheet
 (`doc/datasheet.rst`) has every figure with the bench that made it. The whole
-run took 14.4 minutes on eight cores.
+run took 17.5 minutes on eight cores.
 
 ## Use
 
@@ -92,13 +99,14 @@ make check          # builds netlists, the logic model and the core's GDS, then 
 make layout         # draws fe_core in Magic: build/layout/fe_core.gds
 make model          # compiles the channel model to build/model/teloq_channel.osdi
 make flow           # wake_seq through the OpenROAD flow, with slack and violations
-make crossings      # each block's shortest bench at the corners that cross the ranges
+make crossings      # block benches at the crossings of the ranges, held-code function at two
 make records        # the channel model's long records at the typical corner
 make plots          # datasheet figures from the last sign-off run (needs matplotlib)
 ```
 
 `make receive` runs the function bench at the typical corner and prints the
-trim codes, the bit errors at 0.2 and 1 uA and the margin at the latch input.
+trim codes, the bit errors at 0.2 and 1 uA, the worst bit against the noise
+at the latch input and the range of clock phases that decide every bit.
 
 ## Tools
 
