@@ -3,7 +3,6 @@
 # ============================================================================
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -13,9 +12,7 @@ from trim import harness, procedure, receive, spice  # noqa: E402
 
 def main():
     vdd = spice.supply()
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
-    if not math.isfinite(temperature):
-        raise ValueError("SIGNOFF_TEMP unset")
+    temperature = spice.temperature()
 
     trim = procedure.production_trim()
     print(f"trim: eq code {trim.eq_code}, slice code {trim.slice_code}, window {trim.window_pct:.1f}%")

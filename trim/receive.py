@@ -49,10 +49,10 @@ class Levels:
         return min(phase - self.early_ns, self.late_ns - phase)
 
 
-def receive(name, vdd, trim, extra=()):
+def receive(name, vdd, trim):
     """One transient at the corner, codes held: eyes at the latch input and dout against the pattern."""
     sent = procedure.standard_pattern()
-    times, latch, dout, traces = sent.simulate(name, vdd, trim.eq_code, trim.slice_code, LATCH_INPUT, extra=extra)
+    times, latch, dout, _ = sent.simulate(name, vdd, trim.eq_code, trim.slice_code, LATCH_INPUT)
     eye_small = sent.eye(times, latch, "iso_0u2", "prbs_0u2")
     eye_large = sent.eye(times, latch, "iso_1u", "prbs_1u")
 

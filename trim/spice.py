@@ -69,6 +69,13 @@ def supply():
     return float(value)
 
 
+def temperature():
+    value = os.environ.get("SIGNOFF_TEMP")
+    if value is None:
+        raise SimulationError("SIGNOFF_TEMP unset")
+    return float(value)
+
+
 def deck(title, body, control, held=False):
     """A whole deck around the corner's header, the cells and the macro.
 
