@@ -80,6 +80,26 @@ def logic_levels(voltages, supply):
     return bits
 
 
+def wave_at(times, signal, instants):
+    """A sampled wave read at given instants, every one of which must lie inside it."""
+    times, signal = np.asarray(times, dtype=float), np.asarray(signal, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if times.ndim != 1 or times.shape != signal.shape or times.size < 2:
+        raise ValueError("wave is missing or garbled")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(signal))) or np.any(np.diff(times) < 0):
+        raise ValueError("wave is not finite or its times fall")
+    if instants.size == 0 or not np.all(np.isfinite(instants)):
+        raise ValueError("no valid instants")
+    if instants.min() < times[0] or instants.max() > times[-1]:
+        raise ValueError("an instant lies outside the wave")
+    return np.interp(instants, times, signal)
+
+
+def edge_margin(times, signal, instants, bits, threshold):
+    """Least distance of the wave at each bit's clock edge from the threshold, on the bit's own side."""
+    return eye_margin(wave_at(times, signal, instants), bits, threshold)
+
+
 def phase_margins(times, signal, starts, bits, phase, threshold=0.0, aperture=1e-9, step=0.1e-9, span=10e-9):
     """Trial clock phases around a given one, and the worst bit's distance from the threshold at each.
 
@@ -87,20 +107,15 @@ def phase_margins(times, signal, starts, bits, phase, threshold=0.0, aperture=1e
     least over the aperture after the clock edge, so a negative distance
     means that some bit is decided wrong at that phase.
     """
-    times, signal = np.asarray(times, dtype=float), np.asarray(signal, dtype=float)
     starts, bits = np.asarray(starts, dtype=float), np.asarray(bits)
-    if times.shape != signal.shape or times.size < 2 or not np.all(np.isfinite(signal)):
-        raise ValueError("wave is missing, garbled or not finite")
     if starts.shape != bits.shape or starts.size == 0 or not np.all((bits == 0) | (bits == 1)):
         raise ValueError("one start time is needed for every bit, and bits must be 0 or 1")
     count = int(round(span / step))
     phases = phase + np.arange(-count, count + 1) * step
     after = np.linspace(0.0, aperture, int(round(aperture / step)) + 1)
     instants = starts[None, :, None] + phases[:, None, None] + after[None, None, :]
-    if instants.min() < times[0] or instants.max() > times[-1]:
-        raise ValueError("the trial phases run outside the wave")
     side = np.where(bits == 1, 1.0, -1.0)
-    distance = (np.interp(instants, times, signal) - threshold) * side[None, :, None]
+    distance = (wave_at(times, signal, instants) - threshold) * side[None, :, None]
     return phases, distance.min(axis=(1, 2))
 
 
