@@ -88,17 +88,18 @@ C {lab_pin.sym} 1920 -250 0 1 {name=l40 lab=outn}
 C {lab_pin.sym} 1920 -190 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 1900 -220 0 0 {name=l42 lab=vss}
 T {matched to R3} 2030 -230 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -520 0 0 {name=CS W=26.4 L=26.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -520 0 0 {name=CS W=38 L=38 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1600 -550 0 1 {name=l90 lab=deg_p}
 C {lab_pin.sym} 1600 -490 0 1 {name=l91 lab=deg_n}
-T {1.4 pF puts a zero near 25 MHz on the equalizer pole,
-so a 1 uA pulse is gone from the latch input one bit on} 1650 -530 0 0 0.15 0.15 {}
+T {2.9 pF puts the zero at 12 MHz, below the equalizer pole
+(17 to 21 MHz), so the chain is flat to 20 MHz and the
+1 uA pulse is gone from the latch input one bit on} 1650 -530 0 0 0.15 0.15 {}
 T {band limit} 1200 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 0 0 0 {name=CLP W=6.9 L=6.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l92 lab=outp}
 C {lab_pin.sym} 1220 30 0 1 {name=l93 lab=vss}
-T {100 fF with the 11k load cuts the noise above the
-bit rate; more costs the window at ss} 1330 -10 0 0 0.15 0.15 {}
+T {100 fF with the 11k load, the second pole of the band.
+More leaves the latch kick at the next rising edge} 1330 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 0 0 0 {name=CLN W=6.9 L=6.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1920 -30 0 1 {name=l94 lab=outn}
 C {lab_pin.sym} 1920 30 0 1 {name=l95 lab=vss}
