@@ -654,3 +654,171 @@ with an empty HOME and nothing else running on the machine, took 17.5 minutes
 on eight cores (1051 s, exit 0), against 14.4 minutes before this change.
 The split of that rise between benches was not measured.
 
+
+8. Margins at five corners
+==========================
+
+The lock gained ff_hot_rc_high (ff, 1.9 V, 85 C, resistors and capacitors
+high), where the held-code window was 38.1%, the noise margin 4.73 and the
+sampling window 1.9 ns. The figures below come from signoff sim runs at one
+corner a run, fe_core extracted and every other block as its schematic, and
+from probe runs of the same netlists at fixed codes (window and levels with
+the clock held low, .noise and AC with the macro awake). Probe runs are named
+as such.
+
+8.1 Window at ff_hot_rc_high
+----------------------------
+
+The window was already 27.5% at the 27 C trim on that process, so the cause
+was looked for at the trim condition. Probe runs at 1.8 V and 27 C on the
+ff_hot_rc_high process gave the window below for each equalizer code, read at
+the latch input. The trim's AC flatness picked code 13.
+
+==== ========= ========================================
+Code Window, % Next bit after an isolated 1 uA pulse
+==== ========= ========================================
+10   -12.1     43.4 mV of 400.6 mV (10.8%)
+12   20.4      35.4 mV of 396.9 mV (8.9%)
+13   35.0      31.3 mV of 395.4 mV (7.9%)
+15   58.7      24.6 mV of 392.6 mV (6.3%)
+17   67.6      20.7 mV of 391.2 mV (5.3%)
+==== ========= ========================================
+
+The window is set by the 1 uA post-cursor one bit later, which at tt is 4.5%
+of the pulse (code 15). AC runs of the awake macro show why. The
+transimpedance to eq_out, with the input pole cancelled by the lead
+equalizer, is one pole at 21 MHz at tt and 17.5 MHz at ff_hot_rc_high,
+because R2, C1 and the wiring move with slow passives while the
+post-amplifier's 0.83 pF input does not. The post-amplifier's zero sat near
+24 MHz (1.4 pF across 2.3 kohm a side), above that pole at every corner, so
+part of the pole was left uncancelled and the latch input fell 3 dB at 31 MHz
+at tt and 27 MHz at ff_hot_rc_high, with a droop of 1.5 to 2 dB already at
+20 MHz. An overboosted code hides part of this with its slow undershoot, so
+the widest window lies two to four codes above the flattest one. The flatness
+pick itself was checked by moving its band (100 kHz to 2, 3 and 5 MHz) and
+its roll-off fit (25 to 40 MHz) on the saved AC sweeps of every corner; the
+picked code moved by one at most. The trim method is kept and the
+uncancelled pole is mended in the chain (8.2).
+
+8.2 Band limit, three attempts
+------------------------------
+
+The plan's band limit is one dominant pole near 30 to 40 MHz after the
+equalizer, with the post-amplifier's own poles well above it. The latch
+input's density was flat at 270 to 330 nV/rtHz to 30 MHz at tt, because
+M1's input-referred noise rises with frequency while the chain's response
+stays up to the post-amplifier's output pole (141 MHz). Three ways were
+tried, in probe runs at fixed codes (tt code 15, ff_hot_rc_high code 13 and
+ss code 12 at 27 C for the window, the trimmed codes at the corner for the
+noise to 500 MHz).
+
+============================================== ====== ========= ======== ======== ========
+Post-amplifier                                 Window Window    Window   Noise    Noise
+                                               tt, %  ffrc, %   ss, %    tt, mV   ffrc, mV
+============================================== ====== ========= ======== ======== ========
+as landed: zero 1.4 pF, 100 fF at each output 62.0   35.0      54.1     2.80     2.88
+1: 200 fF at each output                       52.7   16.4      35.6     2.45     2.49
+1: zero 1.8 pF, 300 fF at each output          59.3   14.4      34.7     2.31     2.33
+2: zero 1.8 pF, 100 fF                         80.2   55.2      75.7     2.93     2.99
+2: zero 2.3 pF, 100 fF                         92.8   74.5      93.1     3.05     3.11
+3: zero 2.9 pF, 150 fF                         see below
+============================================== ====== ========= ======== ======== ========
+
+A pole added at the latch input (attempt 1) cut the noise by up to 19%, but
+it stacked on the uncancelled equalizer pole, and the window fell by more
+than the noise at every corner. Moving the post-amplifier's zero down onto
+and below the equalizer pole (attempt 2) removed the droop, and the window
+grew far more than the noise. Attempt 3 put the zero at 12 MHz (2.9 pF) and
+150 fF at each output. The function bench gave noise margins of 10.34
+(ff_hot_rc_high), 12.77 (ss_cold) and 8.35 (ff_hot), but the postamp bench
+left 5.38 mV of kick at ss_hot 0.2 ns before the next edge, against 5
+(kickback_residual), because the kick decays through the outputs' time
+constant (8.3). The design keeps the 2.9 pF zero and 100 fF at each output.
+
+With it the latch-input transimpedance is flat within 0.4 dB to 20 MHz and
+falls 3 dB at 40 MHz at tt, 33.5 at ss_cold, 31.6 at ff_hot_rc_high and 50 MHz
+at ff_hot, and about 40 dB a decade above (probe AC at the trimmed codes).
+The model bench fits the post-amplifier at tt with its zero at 11.7 MHz and
+poles at 21.5, 120 and 153 MHz, against the equalizer pole at 20 MHz. Above
+20 MHz the zero and the two low poles act as one pole at 37 MHz, the chain's
+band edge, and the post-amplifier's other poles lie three to four times
+higher. The noise at the latch input rose, and the worst bit rose
+more. Its rms to 35 MHz and to 500 MHz is given below, before and after, at
+the trimmed codes of each design (probe .noise runs).
+
+=============== ============== =============== ============= ==============
+Corner          Before, 35 MHz Before, 500 MHz After, 35 MHz After, 500 MHz
+=============== ============== =============== ============= ==============
+tt              1.73 mV        2.80 mV         2.01 mV       3.14 mV
+ss_cold         1.87 mV        2.68 mV         2.18 mV       3.02 mV
+ss_hot          2.07 mV        3.07 mV         2.43 mV       3.45 mV
+ff_hot          1.44 mV        2.67 mV         1.64 mV       3.00 mV
+ff_hot_rc_high  1.93 mV        2.88 mV         2.23 mV       3.20 mV
+=============== ============== =============== ============= ==============
+
+The density is still about flat to 30 MHz and falls above 50 MHz, so about
+60% of the noise power still lies above 35 MHz. The noise row is taken at the
+input and did not move: 4.43, 3.86, 4.71 and 5.29 nA at tt, ss_cold, ss_hot
+and ff_hot in the sign-off run, against 4.44, 3.86, 4.72 and 5.31 before, and
+4.52 nA at ff_hot_rc_high.
+
+8.3 Kick at the next rising edge
+--------------------------------
+
+The clocked and the clock-held-low runs were compared bit by bit 0.2 ns
+before each rising edge, at ss_hot with codes 11 and 61 held, on the design
+before 8.2 (probe runs saving the inner nodes). The latch input differed by
+-0.74 to 3.6 mV, by 1.75 mV on average after a one and by -0.12 mV after a
+zero, so the previous decision is still there at the next edge. ref moved by
+at most 7 uV, eq_out by 3 uV and vbp by less than 1 uV, and both first-stage
+outputs by the same 0.04 to 0.08 mV. The path is the latch input itself: the
+StrongARM's reset at the falling edge kicks both inputs through the input
+pair's gate capacitance (a common-mode step of 230 to 540 mV in the latch
+bench), and the remainder decays through the post-amplifier's outputs,
+about 11 kohm against the 100 fF capacitor and the inputs that they drive,
+for the 10 ns to the next rising edge. With
+150 fF at each output the difference grew to 5.9 mV (probe run), so that
+capacitance stays at 100 fF. Cutting the path needs the StrongARM to reset
+soon after it decides, or a buffer before it, and either changes the latch's
+topology, so it is listed in signoff/pending (kick_cut). noise_margin reads
+the clocked wave at the edge meanwhile.
+
+8.4 Margins against the latch's trip point
+------------------------------------------
+
+The function bench now takes every level, worst bit and phase range against
+the latch's trip point: the dark latch input at the corner midway between
+the slicing codes either side of the trim's flip, in mission mode with the
+codes held. The worst bit is read both on the clocked wave at the edge and
+on the clock-held-low wave over the 1 ns aperture, and the row takes the
+lower. The final design gave the figures below (signoff sim, one corner a
+run).
+
+=============== ======== ============== ================== ============
+Corner          Trip, mV At the edge, mV Over aperture, mV Noise margin
+=============== ======== ============== ================== ============
+tt              1.31     38.53          38.33              12.03
+ss_cold         -0.21    39.12          40.96              12.78
+ss_hot          -1.46    41.52          41.78              11.87
+ff_hot          -0.51    24.89          24.55              8.03
+ff_hot_rc_high  1.04     34.61          34.66              10.64
+=============== ======== ============== ================== ============
+
+8.5 Sign-off run time
+---------------------
+
+A whole .ci/run in a clean clone, with an empty HOME, the lock of five
+corners and nothing else running on the machine, took 38.6 minutes on eight
+cores (2319 s, exit 0, 288 CPU-minutes), over the 30 minutes aimed at. The
+analog sign-off of teloq.toml took 2264 s of it and its faults 30 s, and
+fe_core.toml about a minute. The function bench dominates: 15 runs (five
+corners and ten seeds) of 9 to 11.5 minutes each under the full load,
+of which the clocked PRBS7 transient from the wake-up takes about 6.7 minutes
+at tt against under a minute for the clock-held-low run. The trim bench's
+five runs took about 8 minutes each, the wake bench's ten 4 to 8 and the
+supply bench's six 4 to 6. The clean-clone run of the previous design with
+four corners took 17.5 minutes (7.8). The simulated time that
+carries no information in these runs is mainly the 2.2 us of wake-up before
+the pattern in the clocked function and trim transients and in the supply
+bench's active run, about a quarter of each, which the wake bench already
+covers. Cutting it is listed in signoff/pending (ci_run_time).

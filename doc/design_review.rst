@@ -10,7 +10,9 @@ The plan was reviewed five times by reviewers who had only the
 specification and the plan: before design work, after the first cut was
 measured at every corner, after the revision that added the post-amplifier
 zero, after the signed-off macro was tried on cases that its sign-off did not
-run, and before the test output and the band limit went in. Each table
+run, and before the test output and the band limit went in. Section 6 holds
+the findings from runs of the held-trim macro at the crossings of the
+ranges. Each table
 gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it with its result.
 
@@ -520,3 +522,73 @@ fitted to measured responses.
      - function bench at tt, trim condition: the trip point is 0.5 mV below the
        window's midpoint at tt.
 
+
+6. Review of the held-trim macro at the crossings
+=================================================
+
+The held-trim macro was run at the crossings of the specification's ranges
+with its codes held, its clocked and clock-held-low waves were compared at
+the clock edge, and the latch-input noise was integrated band by band. The
+rows below are the findings that the margin work takes up. R35, R36, R38,
+R41 and R42 belong to the crossings and the supply rejection and are not
+listed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, result
+   * - R34
+     - The locked corners paired fast devices only with fast passives. At
+       ff, 1.9 V, 85 C with resistors and capacitors high the held-code
+       window was 38.1%, noise_margin 4.73 and sampling_window 1.9 ns.
+     - major
+     - ff_hot_rc_high added to both locks. The cause, measured at the trim
+       condition, was the equalizer pole (17.5 MHz there) left partly
+       uncancelled by the post-amplifier's zero near 24 MHz (design notes
+       8.1). The zero now lies at 11.7 MHz, below the pole at every corner
+       (2.9 pF).
+     - Every row of teloq.toml and fe_core.toml at five corners in the
+       sign-off run. function bench at ff_hot_rc_high: window 78.5%,
+       noise_margin 10.64, sampling_window 3.8 ns. Every row is met at five
+       corners but the listed postamp_noise.
+   * - R37
+     - The noise margin was read from the run with the clock held low, and
+       the previous decision's kick stands at the next edge.
+     - major
+     - The worst bit is also read on the clocked wave at the edge, and the
+       row takes the lower. The kick's path is the latch input itself
+       (ref, eq_out and vbp move by under 10 uV), through the StrongARM's
+       reset and the outputs' time constant (design notes 8.3). The cut
+       changes the latch's topology and is open (kick_cut in
+       signoff/pending); the outputs stay at 100 fF, because 150 fF took
+       kickback_residual to 5.38 mV.
+     - noise_margin at five corners: the edge reading is within 1.9 mV of
+       the aperture reading (design notes 8.4). kickback_residual 3.48 mV at
+       ss_hot (postamp bench, schematic), at most 5. Cut open.
+   * - R39
+     - The band limit sat at 157 MHz, not at 30 to 40 MHz.
+     - major
+     - A pole added at the latch input lowered the noise less than the
+       window (design notes 8.2, attempt 1). The post-amplifier's zero was
+       moved below the equalizer pole, so its zero and two low poles act as
+       one pole at 37 MHz at tt, with its other poles at 120 and 153 MHz.
+       The latch-input noise rose from 2.80 to 3.14 mV at tt and the worst
+       bit from 22.7 to 38.3 mV.
+     - noise_margin 8.03 to 12.78 over five corners; noise row unchanged in
+       kind (input-referred); latch-input noise to 35 and 500 MHz before and
+       after in design notes 8.2.
+   * - R40
+     - Margins were taken against 0 V, not against the latch's trip point.
+     - major
+     - Every level, worst bit and phase range is taken against the dark
+       latch input midway between the slicing codes either side of the
+       trim's flip, at the corner. New row noise_margin_mismatch with the
+       ten seeds of window_mismatch.
+     - tests/test_margins.py; trip point -1.46 to 1.31 mV at five corners
+       (design notes 8.4); noise_margin_mismatch 10.87 to 12.08 over the
+       ten seeds, at least 7. Met.

@@ -92,7 +92,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -520 0 0 {name=CS W=38 L=38 MF=1 model=ca
 C {lab_pin.sym} 1600 -550 0 1 {name=l90 lab=deg_p}
 C {lab_pin.sym} 1600 -490 0 1 {name=l91 lab=deg_n}
 T {2.9 pF puts the zero at 12 MHz, below the equalizer pole
-(17 to 21 MHz), so the chain is flat to 20 MHz and the
+(17 to 27 MHz), so the chain is flat to 20 MHz and the
 1 uA pulse is gone from the latch input one bit on} 1650 -530 0 0 0.15 0.15 {}
 T {band limit} 1200 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 0 0 0 {name=CLP W=6.9 L=6.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}

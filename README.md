@@ -51,31 +51,32 @@ the codes held.
 ## Results
 
 The table below lists the main figures from one whole sign-off run of
-`.ci/run` in a clean clone, at the four corners of the specification, with
-the front-end core extracted (capacitance) and every other block as its
+`.ci/run` in a clean clone, at the five corners of the specification's lock,
+with the front-end core extracted (capacitance) and every other block as its
 schematic. Each part is trimmed through its pins at 1.8 V and 27 C and its
 codes are held at the corner; the clock rises 19.4 ns after the light's bit
 edge. Noise figures are estimates from .noise.
 
 | Row | Limit | tt | Worst corner | Met |
 |---|---|---|---|---|
-| Effective input noise (estimate from .noise) | 6 nA rms | 4.44 | 5.31 at ff_hot | all corners |
-| Eye at 0.2 uA, codes held | 70% | 93.9% | 91.6% at ss_cold | all corners |
-| Eye at 1 uA, codes held | 50% | 89.7% | 82.4% at ss_cold | all corners |
+| Effective input noise (estimate from .noise) | 6 nA rms | 4.43 | 5.29 at ff_hot | all corners |
+| Eye at 0.2 uA, codes held | 70% | 93.4% | 93.4% at tt | all corners |
+| Eye at 1 uA, codes held | 50% | 90.8% | 87.4% at ss_cold | all corners |
 | Trim range, shortest and longest zero | 70%, 130% | 45.5%, 158% | 53.8% at ss_hot, 137% at ff_hot | all corners |
-| Largest trim step | 5% | 3.94% | 4.80% at ss_hot | all corners |
+| Largest trim step | 5% | 3.94% | 4.87% at ff_hot_rc_high | all corners |
 | Bit errors, PRBS7 at 0.2 and 1 uA, codes held | 0 | 0 | 0, and 0 in ten mismatch seeds | all corners |
-| Worst bit over the latch-input noise (estimate) | 7 sigma | 7.98 | 7.13 at ff_hot | all corners |
-| Clock phase to the nearer end of the error-free phases | 2 ns | 2.8 ns | 2.4 ns at ff_hot | all corners |
+| Window between 0.2 and 1 uA, codes held | 40% | 87.1% | 76.0% at ss_cold | all corners |
+| Worst bit over the latch-input noise (estimate), from the latch's trip point | 7 sigma | 12.03 | 8.03 at ff_hot, 10.87 in ten mismatch seeds | all corners |
+| Clock phase to the nearer end of the error-free phases | 2 ns | 2.9 ns | 2.4 ns at ff_hot | all corners |
 | Wake-up to correct bits | 2 us | 1.73 us | 1.83 us at ss_hot | all corners |
 | Power at tt | 2 mW | 1.86 mW | | tt |
 | Power-down current at 85 C | 2 uA | 0.022 uA | 0.11 uA at ff_hot | all corners |
-| Bias start-up | 500 ns | 214 ns | 214 ns at tt | all corners |
+| Bias start-up | 500 ns | 214 ns | 236 ns at ff_hot_rc_high | all corners |
 | Bias loop gain | 0.9 | 0.59 | 0.62 at ff_hot | all corners |
 | Phase margin of the vb_in and DAC loops | 45 deg | 65.8 | 62.6 at ff_hot | all corners |
 | Test output bandwidth with 10 pF, isolation in mission mode | 100 MHz, 60 dB | 240 MHz, 80.9 dB | 179 MHz, 76.8 dB at ss_hot | all corners |
 | Trim coverage of the drawn core | 30% | 53.5% | 40.6% at ff_hot | all corners |
-| Model eye against the transistors, 0.2 uA | 5 points | 0.70 points | | tt |
+| Model eye against the transistors, 0.2 uA | 5 points | 1.71 points | | tt |
 | Sequencer setup and hold slack, routed, 5% derate | 0 ns | 4.12 ns, 0.157 ns | hold 0.157 ns at the fast Liberty | slow and fast |
 | Route and DRC violations of the sequencer | 0 | 0 | | routed |
 
@@ -83,11 +84,12 @@ The drawn core has no DRC error and matches its schematic, and every planted
 fault is caught. The model row compares the Verilog-A channel model, with its
 parameters extracted from block runs, against the transistors. A project row
 of the post-amplifier's noise is not met and stands in `signoff/pending`
-with its best figure and reason, together with the supply-rejection rows and
-the layout of the other blocks, which are not built yet. The macro does not
-yet reject ripple on vdd (datasheet section 11). The datasheet
-(`doc/datasheet.rst`) has every figure with the bench that made it. The whole
-run took 17.5 minutes on eight cores.
+with its best figure and reason, together with the supply-rejection rows, the
+layout of the other blocks and the cut of the latch's kick at the next clock
+edge, which are not built yet. The macro does not yet reject ripple on vdd
+(datasheet section 11). The datasheet (`doc/datasheet.rst`) has every figure
+with the bench that made it. The whole run took 38.6 minutes on eight cores
+of this machine, over the 30 minutes aimed at (design notes 8.5).
 
 ## Use
 
