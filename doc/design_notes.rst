@@ -696,8 +696,9 @@ at tt and 27 MHz at ff_hot_rc_high, with a droop of 1.5 to 2 dB already at
 20 MHz. An overboosted code hides part of this with its slow undershoot, so
 the widest window lies two to four codes above the flattest one. The flatness
 pick itself was checked by moving its band (100 kHz to 2, 3 and 5 MHz) and
-its roll-off fit (25 to 40 MHz) on the saved AC sweeps of every corner; the
-picked code moved by one at most. The trim method is kept and the
+its roll-off fit (25 to 40 MHz) on the saved AC sweeps of every corner of an
+intermediate design (2.3 pF zero, 150 fF at each output), and the picked code
+moved by one at most. The trim method is kept and the
 uncancelled pole is mended in the chain (8.2).
 
 8.2 Band limit, three attempts
